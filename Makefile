@@ -1,0 +1,45 @@
+# skimpass build
+
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELLS := scin lshv preamp oos strongarm bias refinv reffilt refbuf
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
+
+.PHONY: all build netlist rtl proof test pytest clean
+
+all: proof
+
+build: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: build/rtl/ctrl_cosim.vvp
+
+# Netlist one leaf cell as a subcircuit
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Compile the controller for ngspice d_cosim
+build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/cosim/ctrl_cosim.sv $(RTL) \
+		$(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v 2> build/rtl/iverilog.log \
+		|| { cat build/rtl/iverilog.log; exit 1; }
+
+# Run the proof capture at the typical corner
+proof: build
+	signoff sim signoff/skimpass.toml proof --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+# Everything that CI runs
+test: build pytest
+	signoff run signoff/skimpass.toml
+
+clean:
+	rm -rf build

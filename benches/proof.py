@@ -1,0 +1,156 @@
+"""Proof capture: aperture ramps, then one pass at three preset codes."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import whole  # noqa: E402
+from tools import aperture, cosimlog, proofcheck  # noqa: E402
+
+LSB = 0.8 / 256
+SINE_POINTS = 16
+SINE_CODES = (83, 129, 173)
+AMPLITUDE = 0.4 * 10 ** (-1 / 20)
+FREQUENCY = 1.0 / (SINE_POINTS * whole.POINT_NS * 1e-9)
+SLOPE_V_PER_NS = 2 * math.pi * FREQUENCY * AMPLITUDE * 1e-9
+RAMP_CODE = 128
+RAMP_POINTS = 24
+FIRST_SHIFT_NS = -0.75
+SHIFT_STEP_NS = 0.5
+NOMINAL_APERTURE_NS = 6.25
+WINDOW_NS = (3.0, 9.0)
+
+
+def ramp_source(rising):
+    """Return a PWL source: one ramp a point, crossing the level at a growing shift."""
+    level = proofcheck.code_level(RAMP_CODE)
+    sign = 1.0 if rising else -1.0
+    rows = []
+    for point in range(RAMP_POINTS + 1):
+        crossing = whole.smp_edge_ns(point) + FIRST_SHIFT_NS + point * SHIFT_STEP_NS
+        begin = whole.point_start_ns(point) + 1.0 * whole.TICK_NS
+        end = whole.point_start_ns(point) + 20.5 * whole.TICK_NS
+        if point == 0:
+            rows.append((0.0, level + sign * SLOPE_V_PER_NS * (begin - crossing)))
+        for moment in (begin, end):
+            rows.append((moment, level + sign * SLOPE_V_PER_NS * (moment - crossing)))
+    body = " ".join(f"{t:.4f}n {v:.6f}" for t, v in rows)
+    return f"vsig vin_src 0 pwl({body})"
+
+
+def sine_source():
+    """Return the -1 dBFS sine, aligned so that point p sits at phase 2 pi p / 16."""
+    phase_zero = whole.smp_edge_ns(0) + NOMINAL_APERTURE_NS
+    phase_deg = -360.0 * FREQUENCY * phase_zero * 1e-9
+    return f"vsig vin_src 0 sin(0.6 {AMPLITUDE:.6f} {FREQUENCY:.6g} 0 0 {phase_deg:.6f})"
+
+
+def stored_bits(folder, points):
+    log = cosimlog.read_log(Path(folder) / "events.txt")
+    if log.memory is None or log.points != points:
+        raise whole.SimulationError(f"no stored memory of {points} points in {folder}")
+    for point in range(points):
+        edge = log.smp_falls[point] if point < len(log.smp_falls) else None
+        if edge is None or abs(edge - whole.smp_edge_ns(point)) > 0.02:
+            raise whole.SimulationError(f"smp edge of point {point} is not where the stimulus expects it")
+    return log.memory
+
+
+def reference_drift(folder, points, level):
+    """Return the largest distance of vref from the code level and its change over the pass (V)."""
+    data = Path(folder) / "waves.txt"
+    end = whole.point_start_ns(points) * 1e-9
+    worst = 0.0
+    first = None
+    last = None
+    with open(data) as handle:
+        for line in handle:
+            fields = line.split()
+            try:
+                moment = float(fields[0])
+                vref = float(fields[1])
+            except (ValueError, IndexError):
+                continue
+            if whole.smp_edge_ns(0) * 1e-9 <= moment <= end:
+                first = vref if first is None else first
+                last = vref
+                worst = max(worst, abs(vref - level))
+    if first is None:
+        raise whole.SimulationError(f"no vref samples in {data}")
+    return worst, last - first
+
+
+def main():
+    settings = whole.environment()
+    run_dir = Path(settings["SIGNOFF_DIR"])
+    saves = ["v(vref)", "v(vin)"]
+    jobs = []
+
+    # ramps at the sine's peak slope
+    ramp_stop = whole.point_start_ns(RAMP_POINTS) + 6 * whole.TICK_NS
+    for name, rising in (("ramp_rise", True), ("ramp_fall", False)):
+        text = whole.deck(f"* skimpass proof {name}", settings, ramp_source(rising),
+                          RAMP_POINTS, ramp_stop, RAMP_CODE, saves)
+        jobs.append((run_dir / name, text, f"{RAMP_POINTS} {RAMP_CODE} {RAMP_CODE} 0"))
+
+    # one pass at each preset code
+    sine_stop = whole.point_start_ns(SINE_POINTS) + 6 * whole.TICK_NS
+    for code in SINE_CODES:
+        text = whole.deck(f"* skimpass proof code {code}", settings, sine_source(),
+                          SINE_POINTS, sine_stop, code, saves)
+        jobs.append((run_dir / f"sine_{code}", text, f"{SINE_POINTS} {code} {code} 0"))
+
+    print(f"proof: {len(jobs)} runs at {settings['SIGNOFF_CORNER']}", flush=True)
+    results = whole.run_many(jobs)
+    for folder, cpu in results:
+        print(f"proof: {folder.name} took {cpu:.1f} s of CPU", flush=True)
+
+    # aperture delay and trip offset
+    rise_bits = stored_bits(run_dir / "ramp_rise", RAMP_POINTS)
+    fall_bits = stored_bits(run_dir / "ramp_fall", RAMP_POINTS)
+    print("proof: rising ramp bits  " + "".join(map(str, rise_bits)))
+    print("proof: falling ramp bits " + "".join(map(str, fall_bits)))
+    delay, offset = aperture.aperture(rise_bits, fall_bits, FIRST_SHIFT_NS, SHIFT_STEP_NS, SLOPE_V_PER_NS)
+    print(f"aperture_ns = {delay:.4f}")
+    print(f"trip_offset_mv = {offset * 1e3:.4f}")
+    if not WINDOW_NS[0] <= delay <= WINDOW_NS[1]:
+        print(f"proof: aperture {delay:.2f} ns lies outside {WINDOW_NS[0]} to {WINDOW_NS[1]} ns "
+              "of the smp edge, so every bit is counted wrong")
+
+    # stored bits against the ideal comparison at the measured aperture
+    total = 0
+    worst_drift = 0.0
+    worst_distance = 0.0
+    shift = 2 * math.pi * FREQUENCY * (delay - NOMINAL_APERTURE_NS) * 1e-9
+    ideal = proofcheck.sine_points(SINE_POINTS, 0.6, AMPLITUDE, shift)
+    for code in SINE_CODES:
+        folder = run_dir / f"sine_{code}"
+        stored = stored_bits(folder, SINE_POINTS)
+        level = proofcheck.code_level(code)
+        if WINDOW_NS[0] <= delay <= WINDOW_NS[1]:
+            errors, counted, wrong = proofcheck.bit_errors(stored, ideal, level, LSB)
+        else:
+            errors, counted, wrong = SINE_POINTS, SINE_POINTS, list(range(SINE_POINTS))
+        expected = "".join("1" if value > level else "0" for value in ideal)
+        print(f"proof: code {code} stored {''.join(map(str, stored))} ideal {expected} "
+              f"counted {counted} wrong {wrong}")
+        distance, drift = reference_drift(folder, SINE_POINTS, level)
+        print(f"proof: code {code} vref within {distance * 1e3:.3f} mV of its level, "
+              f"drift {drift * 1e3:+.3f} mV over the pass")
+        worst_distance = max(worst_distance, distance)
+        worst_drift = max(worst_drift, abs(drift))
+        total += errors
+    print(f"vref_error_mv = {worst_distance * 1e3:.4f}")
+    print(f"vref_drift_mv = {worst_drift * 1e3:.4f}")
+    print(f"bit_errors = {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (whole.SimulationError, ValueError, OSError) as error:
+        print(f"proof: {error}")
+        sys.exit(1)

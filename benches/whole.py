@@ -1,0 +1,169 @@
+"""Whole-circuit ngspice runs with the controller in d_cosim."""
+
+import os
+import resource
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TICK_NS = 2.5
+POINT_NS = 50.0
+RESET_RELEASE_NS = 3.75
+# first clock edge after the reset release: tick 0 of point 0 starts here
+FIRST_EDGE_NS = 5.0
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Return the corner settings that the sign-off tool passes to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_VDDH", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("missing " + ", ".join(missing) + " (run through signoff)")
+    settings = {name: os.environ[name] for name in names}
+    settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return settings
+
+
+def smp_edge_ns(point):
+    """Return the clock edge at which smp of a point falls (tick 14)."""
+    return FIRST_EDGE_NS + point * POINT_NS + 14 * TICK_NS
+
+
+def point_start_ns(point):
+    return FIRST_EDGE_NS + point * POINT_NS
+
+
+def controller_lines(vvp, vdd):
+    """Return the clock, reset, d_cosim controller and standard-cell drivers."""
+    return f"""
+* 400 MHz clock of the controller, rising every 2.5 ns from 2.5 ns; it reaches no analog node
+vclk_control clk_control 0 dc 1
+aclk clk_control clk_d clock
+.model clock d_osc cntl_array=[0 2] freq_array=[400e6 400e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12
+
+* one-tick reset and start
+vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS - 0.05}n 0 {RESET_RELEASE_NS}n {vdd})
+vstart start_src 0 pwl(0 0 {RESET_RELEASE_NS - 0.05}n 0 {RESET_RELEASE_NS}n {vdd})
+
+* controller
+abridge_in [rst_src start_src dout_rx] [rst_d start_d dout_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+actrl [clk_d rst_d start_d dout_d] [pwm_d ph1_d ph2_d smp_d rst2_d rst3_d latch_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
+abridge_out [pwm_d ph1_d ph2_d smp_d rst2_d rst3_d latch_d] [pwm_r ph1_r ph2_r smp_r rst2_r rst3_r latch_r] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+* standard-cell drivers and the dout receiver
+xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
+xdrv_ph1 ph1 ph1_r vdd_dig 0 sg13g2_buf_2
+xdrv_ph2 ph2 ph2_r vdd_dig 0 sg13g2_buf_2
+xdrv_smp smp smp_r vdd_dig 0 sg13g2_buf_2
+xdrv_rst2 rst2 rst2_r vdd_dig 0 sg13g2_buf_2
+xdrv_rst3 rst3 rst3_r vdd_dig 0 sg13g2_buf_2
+xdrv_latch latch latch_r vdd_dig 0 sg13g2_buf_4
+xrx_dout dout_rx dout vdd_dig 0 sg13g2_buf_1
+"""
+
+
+def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, extra=""):
+    """Return a whole-circuit deck."""
+    vdd = float(settings["SIGNOFF_VDD"])
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    vvp = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
+    if not vvp.exists():
+        raise SimulationError(f"{vvp} is missing (run make)")
+    level = 0.2 + 0.8 * preset_code / 256.0
+    header = Path(settings["SIGNOFF_HEADER"]).read_text()
+    save_line = " ".join(saves)
+    return f"""{title}
+{header}
+.include {settings["SIGNOFF_NETLIST"]}
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include {ROOT}/spice/core.spice
+.include {ROOT}/spice/reference.spice
+.include {ROOT}/spice/skimpass.spice
+
+* supplies, bench rails and bench current
+vvdd vdd 0 {{vdd}}
+vvdd_dig vdd_dig 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
+vvrefh vrefh 0 1.0
+vvrefl vrefl 0 0.2
+ibias vdd ibias 10u
+
+* signal through the chip's 1 kOhm source
+{vin_source}
+rsource vin_src vin 1k
+
+xdut vin vrefh vrefl ibias pwm ph1 ph2 smp rst2 rst3 latch dout vref vdd vddh 0 skimpass
+{controller_lines(vvp, vdd)}
+* filter preset at the code level
+{preset_lines(level)}
+{extra}
+.option method=gear
+.control
+set num_threads=1
+save {save_line}
+tran 0.2n {stop_ns}n
+wrdata waves.txt {save_line}
+rusage totcputime
+.endc
+.end
+"""
+
+
+def preset_lines(level):
+    nodes = ["xdut.xref.xfilt.mid", "xdut.xref.filtered"]
+    return "\n".join(f".ic v({node})={level:.6f}" for node in nodes)
+
+
+def run_one(folder, text, config, timeout_s, expect=("waves.txt",)):
+    """Run one deck in its own folder and return (folder, cpu seconds)."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(text)
+    if config is not None:
+        (folder / "ctrl.cfg").write_text(config + "\n")
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout_s)
+    wall = time.time() - start
+    text_log = (folder / "run.log").read_text(errors="replace")
+    cpu = None
+    for line in text_log.splitlines():
+        if "Total CPU time" in line or "totcputime" in line.lower():
+            try:
+                cpu = float(line.split("=")[-1].split()[0])
+            except (ValueError, IndexError):
+                pass
+    if cpu is None:
+        cpu = wall
+    if result.returncode != 0 or "error" in text_log.lower() and "simulation interrupted" in text_log.lower():
+        raise SimulationError(f"ngspice failed in {folder} (see run.log)")
+    for name in expect:
+        if not (folder / name).exists():
+            raise SimulationError(f"ngspice wrote no {name} in {folder} (see run.log)")
+    return folder, cpu
+
+
+def run_many(jobs, timeout_s=1500):
+    """Run (folder, deck, config) jobs side by side, one thread each."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run_one, folder, text, config, timeout_s)
+                   for folder, text, config in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan of skimpass was reviewed before any design work by reviewers who had
+only the specification and the plan. They worked concrete cases through it and
+reported only faults that they could show. The table keeps each failing case,
+its severity, the fix and the bench or test that covers it. A second round read
+the plan again and found the cases C1 and C2 at the end of the table.
+
+Status says whether the covering bench exists and runs in CI now ("run"), or
+whether the part it needs is not built yet ("not built", listed in
+``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 22 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A controller clocked wholly at 400 MHz draws 1.3 to 2.4 mW (about 12 uW a
+       flop), so the IP breaks the 2.0 mW row, and the power bench cannot see
+       it because the controller runs in d_cosim.
+     - serious
+     - Only the tick counter, phases and duty-cycle generator run at 400 MHz.
+       The sequencer and the 64-bit memory run on a clock that the kit's
+       clock-gating cell (``sg13g2_lgcp_1``, instantiated in the RTL) enables
+       once a point. ``power.total_mw`` adds the synthesized controller's power.
+     - power bench with both parts, OpenSTA power report before and after gating
+     - not built (the RTL is gated; synthesis and the controller's share are not built)
+   * - R2
+     - With vddh up and vdd absent the level shifters may all settle high and
+       join vin to the buffer.
+     - serious
+     - ``lshv`` holds its output low whenever vdd is absent, whichever rail
+       comes first.
+     - ``startup`` bench (vddh ramped in 1 us and 1 ms with vdd at 0, then vdd
+       switched off) at every corner
+     - run
+   * - R3
+     - A capture that starts right after another one sees a reference still
+       tens of codes away, so every point above reads 1.
+     - serious
+     - pwm is parked low while idle, and the first pass of every capture (and
+       any jump of more than one code) waits eight one-code waits.
+     - logic bench with two captures back to back and with start code 128;
+       model capture at ss_cold filter constants repeated twice
+     - not built (the RTL has the long wait; the logic bench and model are not built)
+   * - R4
+     - An ideal sample taken midway between smp and latch is wrong by up to
+       1.5 LSB on the proof sine, so a correct circuit can fail the proof.
+     - serious
+     - The proof measures the aperture delay and trip offset from a rising and
+       a falling vernier ramp at the sine's peak slope in the same run, and
+       compares with vin at that delay. The track time constant is limited to
+       1 ns at ss_cold.
+     - ``proof`` bench at every corner (``aperture_ns``, ``trip_offset_mv``)
+     - run
+   * - R5
+     - lv reset switches at the mid-rail common modes have too little overdrive
+       at ss_cold.
+     - serious
+     - rst2 and rst3 have their own level shifters and drive sg13_hv NMOS
+       reset switches.
+     - ``overdrive`` operating-point run at ss_cold, which prints vgs - vth of
+       every switch in its on state; offset bench with mismatch
+     - run
+   * - R6
+     - The model has no term for the reference's own level error, so the model
+       trip row fails by 0.3 to 0.4 LSB.
+     - serious
+     - The model's reference carries a per-code error with parameters from a
+       transistor run of the reference at codes 0, 8, 16, 128, 240 and 255.
+     - model bench; reference-level run
+     - not built (the model is not built)
+   * - R7
+     - dout registered one tick after the latch edge could be wrong at the slow
+       corner.
+     - minor
+     - dout is registered at tick 2, which the SR latch allows.
+     - ``decision`` bench at ss_cold, proof at ss_cold
+     - run
+   * - R8
+     - A start code below 255 reported points above it as 255.
+     - minor
+     - Such points report the start code with an at-or-above flag, and points
+       that never change are reported below the stop code.
+     - logic bench case with start code 128
+     - not built (the RTL has the flags; the logic bench is not built)
+   * - R9
+     - The noise budget took kT/C at 27 C with alpha 1 and counted each sample
+       once.
+     - minor
+     - The noise bench works at each corner's temperature, takes alpha from the
+       netlist and counts the shares stored on oos.
+     - ``noise`` bench, which prints each term
+     - run
+   * - R10
+     - The decision gain was overstated (1 mV gives about 40 mV at the latch).
+     - minor
+     - The core targets 1.5 ns.
+     - ``decision`` bench
+     - run
+   * - R11
+     - A 5 pF decoupling capacitor does not fit the buffer's power share.
+     - minor
+     - 1 to 2 pF.
+     - ``stability`` bench, kick-recovery run at ss_cold, power bench
+     - run
+   * - R12
+     - A long controller reset drags the preset filter towards vrefh, so the
+       proof fails with no circuit fault.
+     - minor
+     - The proof holds reset for one tick, the controller loads the start code
+       on the accepted start edge, and the wait is 0.
+     - ``proof`` bench, which prints the drift of vref over the pass
+       (``vref_drift_mv``)
+     - run
+   * - R13
+     - A 2 us proof run takes 5 to 7 CPU minutes.
+     - minor
+     - The proof runs its ramps and codes as parallel runs of about 1 us that
+       save only the nodes they measure.
+     - CPU time of each proof run, printed in the CI log
+     - run
+   * - R14
+     - The pass boundary was not defined, so the last point's bit could be lost.
+     - minor
+     - The bit registered at tick 2 of point p+1 belongs to point p, and a pass
+       ends one point after its last sample.
+     - ``proof`` bench (runs one point past the pass); logic bench case
+     - run (proof); not built (logic bench)
+   * - R15
+     - The kick budget was on the wrong node (vin gives up to 100 fC).
+     - minor
+     - The buffer is sized for about 20 fC, and the datasheet states the source
+       condition for vin.
+     - kick-recovery run with a real previous point; proof with the 1 kOhm source
+     - run
+   * - R16
+     - refinv had no vss port, the pwm polarity was not fixed, the memory was
+       not cleared at a start, and not every release injection is stored.
+     - minor
+     - refinv has a vss port, pwm is active low, a start clears the memory,
+       and the offset budget carries the rst3 and smp injections.
+     - ``proof`` bench (polarity and ports); logic bench (memory clear)
+     - run (proof); not built (logic bench)
+   * - C1
+     - A start sampled once a point (every 20 clocks) can be lost, and a held
+       start begins the capture 0 to 19 ticks late, which moves every sample by
+       up to 47.5 ns (about 40 LSB at the sine's peak slope). An event valid for
+       20 clocks is counted 20 times by a 400 MHz receiver.
+     - serious
+     - The start edge is taken on the 400 MHz clock and restarts the tick
+       counter, so the first sampling instant lies a fixed 35 ns (14 ticks)
+       plus the long wait after the accepted start edge. ``event_valid`` is one
+       400 MHz cycle long.
+     - logic bench case with a one-cycle start at every tick phase
+     - not built (the RTL has the fix; the logic bench is not built)
+   * - C2
+     - The proof can calibrate out a bit stored for the wrong point, because
+       the ramps pass through the same path and the delay taken from them would
+       absorb the slip.
+     - serious
+     - The ramps are vernier ramps, one a point, so a slip of one point moves
+       the measured delay by one vernier step only and the sine bits then
+       disagree. The measured delay must also lie within 3 to 9 ns of the smp
+       edge of the same point, which the project's own row ``proof_aperture``
+       holds.
+     - ``proof`` bench (``proof_aperture`` row); ``test_proofcheck`` shows a
+       one-point slip failing the comparison
+     - run
