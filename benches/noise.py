@@ -114,13 +114,17 @@ def main():
                       noise_control("xcore.o2p", "xcore.o2n", LOW_HZ), ["onoise_v2"])
     reference = reference_run(settings, run_dir / "reference")
 
-    values = noisesum.terms(kelvin, decide["alpha"], decide["cs"], decide["g_a2"], decide["g_a3"],
+    # vin reaches the preamplifier through both plates in a decision (sampled on P, live on N)
+    # but through the N plate alone in this .ac, so the signal gain is twice the one measured
+    gain_a2 = 2 * decide["g_a2"]
+    gain_a3 = 2 * decide["g_a3"]
+    values = noisesum.terms(kelvin, decide["alpha"], decide["cs"], gain_a2, gain_a3,
                             decide["beta1"], decide["beta2"], decide["coos"],
                             track2["onoise_v2"], track3["onoise_v2"], decide["onoise_v2"],
                             reference["onoise_v2"])
     print(f"noise: estimate from .noise and kT/C at {settings['SIGNOFF_CORNER']}, {kelvin:.1f} K")
     print(f"alpha = {decide['alpha']:.4f}")
-    print(f"gain_latch = {decide['g_a3']:.3f}")
+    print(f"gain_latch = {gain_a3:.3f}")
     for name, value in values.items():
         print(f"{name}_mv = {math.sqrt(value) * 1e3:.4f}")
     print(f"total_mv = {noisesum.total(values) * 1e3:.4f}")

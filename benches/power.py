@@ -21,13 +21,13 @@ def main():
     begin = whole.point_start_ns(1)
     end = whole.point_start_ns(17)
     stop = end + 1.0
-    measures = (f".meas tran idd avg i(vvdd) from={begin}n to={end}n\n"
-                f".meas tran iddh avg i(vvddh) from={begin}n to={end}n")
+    measures = (f"meas tran idd avg i(vvdd) from={begin}n to={end}n\n"
+                f"meas tran iddh avg i(vvddh) from={begin}n to={end}n\n"
+                "echo \"idd_a = $&idd\"\necho \"iddh_a = $&iddh\"")
     level = 0.2 + 0.8 * CODE / 256
     vin = f"vsig vin_src 0 sin(0.6 {0.4 * 10 ** (-1 / 20):.6f} 1.25meg 0 0 0)"
     text = whole.deck("* skimpass power", settings, vin, POINTS, stop, CODE,
-                      ["v(vref)"], extra=measures)
-    text = text.replace("rusage totcputime", "echo \"idd_a = $&idd\"\necho \"iddh_a = $&iddh\"\nrusage totcputime")
+                      ["v(vref)", "vvdd#branch", "vvddh#branch"], after=measures)
     folder, cpu = whole.run_one(run_dir / "power", text, f"{POINTS} {CODE} {CODE} 0", 1500)
     currents = {}
     for line in (folder / "run.log").read_text(errors="replace").splitlines():

@@ -73,7 +73,7 @@ xrx_dout dout_rx dout vdd_dig 0 sg13g2_buf_1
 """
 
 
-def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, extra=""):
+def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, extra="", after=""):
     """Return a whole-circuit deck."""
     vdd = float(settings["SIGNOFF_VDD"])
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -114,6 +114,7 @@ set num_threads=1
 save {save_line}
 tran 0.2n {stop_ns}n
 wrdata waves.txt {save_line}
+{after}
 rusage totcputime
 .endc
 .end

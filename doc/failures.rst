@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the
+fix that is now in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - strongarm
+     - A +6 mV latch input was decided wrong after a 0 decision. The SR latch
+       sat directly on the StrongARM's latch nodes and loaded them unequally,
+       depending on the state it held.
+     - Both latch nodes are buffered by equal inverters, and a NOR SR latch
+       sits behind them.
+   * - preamp
+     - The gain fell to 1.7 at 0.8 V input common mode at ss_cold. With about
+       115 uA of tail current and 12.5 kOhm loads, the output common mode was
+       0.38 V and the input pair went into triode.
+     - A 28 um tail (about 75 uA) and 13.5 kOhm loads.
+   * - refbuf
+     - The open-loop gain at 0.2 V output was only 58 to 63 dB. The second
+       stage was in moderate inversion, and at ff_hot its saturation voltage
+       (0.21 V) exceeded its 0.2 V drain voltage.
+     - The second stage is 256 um by 1 um (saturation voltage 0.13 to 0.16 V),
+       and the pair and loads are longer.
+   * - refbuf
+     - A 0 V probe source in the feedback wire made the loop breakable from a
+       testbench, but left an ideal source inside the block.
+     - The probe was removed. The stability bench takes the loop gain from the
+       closed-loop response as H / (1 - H), which is exact for unity feedback.
+   * - lshv
+     - After a fast vdd fall the output stayed high for about 7 ns, because
+       the weak vdd detector drove the output gates directly.
+     - A low-trip inverter and a second inverter make a sharp loss signal,
+       and a stronger NMOS forces the latch. The output now stays high for
+       4.5 ns after a 10 ns vdd fall at ss_cold and not at all after a 100 ns
+       fall.
+   * - bias
+     - Branch currents moved by 22 % across corners with a short 1 um by 1 um
+       mirror unit taking a quarter of the reference current.
+     - A long 2 um by 4 um unit keeps them within 7 %.
+   * - bias
+     - vcm rose at ff_hot instead of falling, because a long NMOS diode alone
+       ran in strong inversion.
+     - A moderate-inversion diode with a small rhigh in series.
+   * - reference benches
+     - The ripple measurement read 0.19 mV peak to peak from drift. The pwm
+       pattern began at the start of a high half-period, so the first filter
+       node sat 0.9 mV off its preset level and decayed through the window.
+     - The pattern starts halfway into a half-period, and the filter is preset
+       from the measured mean.
+   * - reference benches
+     - A deck's own ``.param vddh=3.3`` came after the corner's value and
+       silently ran every corner at 3.3 V.
+     - The decks define no supply parameters.
+   * - proof bench
+     - vref fell by 200 mV in the first 4 ns of the whole-circuit run. The
+       preset held the buffer output with ``.ic`` as well as the filter nodes,
+       so the operating point put the buffer's inner nodes out of balance.
+     - Only the two filter nodes are preset. The buffer finds its own
+       operating point.
+   * - whole-circuit benches
+     - A 1 us run of the whole circuit took about 6 CPU minutes, above the
+       5-minute bound for one run. The analog 400 MHz clock and its buffer
+       forced a time-step cut at every edge.
+     - The controller's clock is a digital oscillator inside the event
+       simulation, which reaches no analog node. The controller's outputs
+       still reach the IP through kit standard cells. A run now takes about
+       1.5 to 2.5 CPU minutes.
+   * - comparator benches
+     - A trip search took 7.8 CPU minutes at tt, which made 90 mismatch
+       samples far too slow for CI. The global ``reltol=1e-4`` and a 20 ps
+       print step forced about 40,000 time points for each microsecond.
+     - The core benches use ngspice's default tolerance with Gear integration
+       and a 0.2 ns step, and the search uses 8 coarse and 9 fine points. A
+       search now takes about 60 CPU seconds. The decision bench keeps a 20 ps
+       step for its delay.
