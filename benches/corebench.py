@@ -60,6 +60,8 @@ vvdd vdd 0 {{vdd}}
 vvdd_dig vdd_dig 0 {{vdd}}
 vvddh vddh 0 {{vddh}}
 ibias vdd ibias 10u
+* the bench current source with the capacitance of its pad and line
+cibias ibias 0 1p
 
 * signal through the chip's 1 kOhm source, which is taken as noiseless
 {vin_source}
@@ -72,13 +74,7 @@ cref vref 0 1.5p
 
 * real-edged phases from kit buffers
 {phases}
-xdrv_ph1 ph1 ph1_r vdd_dig 0 sg13g2_buf_2
-xdrv_ph2 ph2 ph2_r vdd_dig 0 sg13g2_buf_2
-xdrv_smp smp smp_r vdd_dig 0 sg13g2_buf_2
-xdrv_rst2 rst2 rst2_r vdd_dig 0 sg13g2_buf_2
-xdrv_rst3 rst3 rst3_r vdd_dig 0 sg13g2_buf_2
-xdrv_latch latch latch_r vdd_dig 0 sg13g2_buf_4
-
+{whole.PHASE_DRIVERS}
 * bias, level shifters and core
 xbias ibias vbn vbp_h vcm vcm2 vcm3 vdd vddh 0 bias
 xls_ph1 ph1 ph1_h vdd vddh 0 lshv
@@ -121,7 +117,7 @@ def staircase_run(settings, folder, levels, vref_volts):
     steps = [LEAD_LEVEL] + list(levels)
     stop = START_NS + len(steps) * whole.POINT_NS + 2.0
     analysis = (f"save v(latch) v(dout)\ntran 0.2n {stop:.2f}n\n"
-                "wrdata waves.txt v(latch) v(dout)\nrusage totcputime")
+                "wrdata waves.txt v(latch) v(dout)")
     text = core_deck(f"* skimpass core staircase", settings,
                      staircase(steps, vref_volts), vref_volts, analysis)
     _, cpu = whole.run_one(folder, text, None, 1200)
@@ -144,8 +140,9 @@ def trip_search(settings, run_dir, vref_volts):
     bits, cpu_coarse = staircase_run(settings, Path(run_dir) / "trip_coarse", coarse, vref_volts)
     estimate = aperture.transition(bits, coarse_first, coarse_step, rising=False)
     print(f"trip: coarse bits {''.join(map(str, bits))} -> {estimate * 1e3:.2f} mV", flush=True)
-    fine_first, fine_step = estimate - 0.001, 0.00025
-    fine = [fine_first + k * fine_step for k in range(9)]
+    # reach half a coarse step beyond the bracket, because a point at the trip may read either way
+    fine_first, fine_step = estimate - 0.0015, 0.00025
+    fine = [fine_first + k * fine_step for k in range(13)]
     bits, cpu_fine = staircase_run(settings, Path(run_dir) / "trip_fine", fine, vref_volts)
     trip = aperture.transition(bits, fine_first, fine_step, rising=False)
     print(f"trip: fine bits {''.join(map(str, bits))} -> {trip * 1e3:.3f} mV "

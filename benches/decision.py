@@ -28,7 +28,7 @@ def main():
     steps = [corebench.LEAD_LEVEL] + levels
     stop = corebench.START_NS + len(steps) * whole.POINT_NS + 2.0
     analysis = (f"save v(latch) v(dout)\ntran 20p {stop:.2f}n\n"
-                "wrdata waves.txt v(latch) v(dout)\nrusage totcputime")
+                "wrdata waves.txt v(latch) v(dout)")
     text = corebench.core_deck("* skimpass decision", settings,
                                corebench.staircase(steps, VREF), VREF, analysis)
     _, cpu = whole.run_one(run_dir / "decide", text, None, 1200)

@@ -69,6 +69,8 @@ vvddh vddh 0 {{vddh}}
 vvrefh vrefh 0 1.0
 vvrefl vrefl 0 0.2 ac 1
 ibias vdd ibias 10u
+* the bench current source with the capacitance of its pad and line
+cibias ibias 0 1p
 vpwm pwm 0 dc {{vdd}}
 xbias ibias vbn vbp_h vcm vcm2 vcm3 vdd vddh 0 bias
 xref pwm vrefh vrefl vbp_h vref vddh 0 reference

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import whole  # noqa: E402
-from tools import aperture, cosimlog, proofcheck  # noqa: E402
+from tools import aperture, cosimlog, decide, proofcheck  # noqa: E402
 
 LSB = 0.8 / 256
 SINE_POINTS = 16
@@ -58,28 +58,58 @@ def stored_bits(folder, points):
     return log.memory
 
 
-def reference_drift(folder, points, level):
-    """Return the largest distance of vref from the code level and its change over the pass (V)."""
-    data = Path(folder) / "waves.txt"
-    end = whole.point_start_ns(points) * 1e-9
-    worst = 0.0
-    first = None
-    last = None
-    with open(data) as handle:
+def point_means(times, values, points):
+    """Return the time-weighted mean of vref over each point."""
+    means = []
+    for point in range(points):
+        begin = whole.point_start_ns(point)
+        end = whole.point_start_ns(point + 1)
+        area = 0.0
+        span = 0.0
+        for index in range(1, len(times)):
+            left = max(times[index - 1], begin)
+            right = min(times[index], end)
+            if right <= left:
+                continue
+            area += 0.5 * (values[index - 1] + values[index]) * (right - left)
+            span += right - left
+        if span < 0.9 * whole.POINT_NS:
+            raise whole.SimulationError(f"vref does not cover point {point}")
+        means.append(area / span)
+    return means
+
+
+def read_vref(folder):
+    """Return (times in ns, vref) from waves.txt."""
+    times, values = [], []
+    with open(Path(folder) / "waves.txt") as handle:
         for line in handle:
             fields = line.split()
             try:
-                moment = float(fields[0])
-                vref = float(fields[1])
+                times.append(float(fields[0]) * 1e9)
+                values.append(float(fields[1]))
             except (ValueError, IndexError):
-                continue
-            if whole.smp_edge_ns(0) * 1e-9 <= moment <= end:
-                first = vref if first is None else first
-                last = vref
-                worst = max(worst, abs(vref - level))
-    if first is None:
-        raise whole.SimulationError(f"no vref samples in {data}")
-    return worst, last - first
+                raise whole.SimulationError(f"cannot read '{line.strip()}' in {folder}/waves.txt")
+    if len(times) < 10:
+        raise whole.SimulationError(f"no vref samples in {folder}")
+    return times, values
+
+
+def kick_residuals(times, values, points):
+    """Return the largest vref error (V) at the smp edge and at the latch edge.
+
+    Each error is taken against vref at tick 0.9 of the same point, before the
+    ph1 and ph2 kicks of that point.
+    """
+    worst_smp = 0.0
+    worst_latch = 0.0
+    for point in range(points):
+        before = decide.value_at(times, values, whole.point_start_ns(point) + 0.9 * whole.TICK_NS)
+        at_smp = decide.value_at(times, values, whole.smp_edge_ns(point) + 0.5)
+        at_latch = decide.value_at(times, values, whole.point_start_ns(point) + 19 * whole.TICK_NS + 0.2)
+        worst_smp = max(worst_smp, abs(at_smp - before))
+        worst_latch = max(worst_latch, abs(at_latch - before))
+    return worst_smp, worst_latch
 
 
 def main():
@@ -123,6 +153,7 @@ def main():
     total = 0
     worst_drift = 0.0
     worst_distance = 0.0
+    worst_kick = 0.0
     shift = 2 * math.pi * FREQUENCY * (delay - NOMINAL_APERTURE_NS) * 1e-9
     ideal = proofcheck.sine_points(SINE_POINTS, 0.6, AMPLITUDE, shift)
     for code in SINE_CODES:
@@ -136,14 +167,22 @@ def main():
         expected = "".join("1" if value > level else "0" for value in ideal)
         print(f"proof: code {code} stored {''.join(map(str, stored))} ideal {expected} "
               f"counted {counted} wrong {wrong}")
-        distance, drift = reference_drift(folder, SINE_POINTS, level)
-        print(f"proof: code {code} vref within {distance * 1e3:.3f} mV of its level, "
+        times, values = read_vref(folder)
+        means = point_means(times, values, SINE_POINTS)
+        distance = max(abs(mean - level) for mean in means)
+        drift = means[-1] - means[0]
+        print(f"proof: code {code} vref point means within {distance * 1e3:.3f} mV of the level, "
               f"drift {drift * 1e3:+.3f} mV over the pass")
         worst_distance = max(worst_distance, distance)
+        kick_smp, kick_latch = kick_residuals(times, values, SINE_POINTS)
+        print(f"proof: code {code} kick residual {kick_smp * 1e3:.3f} mV at smp, "
+              f"{kick_latch * 1e3:.3f} mV at the latch edge")
+        worst_kick = max(worst_kick, kick_smp, kick_latch)
         worst_drift = max(worst_drift, abs(drift))
         total += errors
     print(f"vref_error_mv = {worst_distance * 1e3:.4f}")
     print(f"vref_drift_mv = {worst_drift * 1e3:.4f}")
+    print(f"kick_mv = {worst_kick * 1e3:.4f}")
     print(f"bit_errors = {total}")
     return 0
 

@@ -2,9 +2,12 @@ refbuf loop gain
 .csparam vddh={vddh}
 vh vddh 0 {vddh}
 
-* bias diode as drawn in the bias cell
-ib vbp 0 10u
-xbias vbp vbp vddh vddh sg13_hv_pmos w=4u l=2u ng=1 m=1
+vd vdd 0 {vdd}
+
+* buffer bias from the bias cell and the 10 uA bench current
+ibias vdd ibias 10u
+cibias ibias 0 1p
+xbias ibias vbn vbp vcm vcm2 vcm3 vdd vddh 0 bias
 
 * buffers at the bottom, middle and top of the range
 vlo lo 0 dc 0.2 ac 1

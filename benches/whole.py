@@ -1,7 +1,6 @@
 """Whole-circuit ngspice runs with the controller in d_cosim."""
 
 import os
-import resource
 import shutil
 import subprocess
 import time
@@ -63,14 +62,14 @@ abridge_out [pwm_d ph1_d ph2_d smp_d rst2_d rst3_d latch_d] [pwm_r ph1_r ph2_r s
 
 * standard-cell drivers and the dout receiver
 xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
-xdrv_ph1 ph1 ph1_r vdd_dig 0 sg13g2_buf_2
-xdrv_ph2 ph2 ph2_r vdd_dig 0 sg13g2_buf_2
-xdrv_smp smp smp_r vdd_dig 0 sg13g2_buf_2
-xdrv_rst2 rst2 rst2_r vdd_dig 0 sg13g2_buf_2
-xdrv_rst3 rst3 rst3_r vdd_dig 0 sg13g2_buf_2
-xdrv_latch latch latch_r vdd_dig 0 sg13g2_buf_4
-xrx_dout dout_rx dout vdd_dig 0 sg13g2_buf_1
+{PHASE_DRIVERS}xrx_dout dout_rx dout vdd_dig 0 sg13g2_buf_1
 """
+
+
+# kit buffers from the controller's phase outputs (name_r) to the IP's phase inputs
+PHASE_DRIVERS = "".join(
+    f"xdrv_{name} {name} {name}_r vdd_dig 0 sg13g2_buf_{4 if name == 'latch' else 2}\n"
+    for name in ("ph1", "ph2", "smp", "rst2", "rst3", "latch"))
 
 
 def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, extra="", after=""):
@@ -98,6 +97,8 @@ vvddh vddh 0 {{vddh}}
 vvrefh vrefh 0 1.0
 vvrefl vrefl 0 0.2
 ibias vdd ibias 10u
+* the bench current source with the capacitance of its pad and line
+cibias ibias 0 1p
 
 * signal through the chip's 1 kOhm source
 {vin_source}
@@ -115,7 +116,6 @@ save {save_line}
 tran 0.2n {stop_ns}n
 wrdata waves.txt {save_line}
 {after}
-rusage totcputime
 .endc
 .end
 """
@@ -127,7 +127,28 @@ def preset_lines(level):
 
 
 def run_one(folder, text, config, timeout_s, expect=("waves.txt",)):
-    """Run one deck in its own folder and return (folder, cpu seconds)."""
+    """Run one deck in its own folder and return (folder, cpu seconds).
+
+    A run that stops with a time step too small is run once more with a tighter
+    relative tolerance, which ngspice needs now and then with these models.
+    """
+    try:
+        return run_once(folder, text, config, timeout_s, expect)
+    except StepError:
+        tight = text.replace(".option method=gear\n", ".option method=gear reltol=1e-4\n")
+        if tight == text:
+            raise SimulationError(f"ngspice stopped on a time step too small in {folder}")
+        print(f"note: {Path(folder).name} stopped on a time step too small, so it is run again "
+              "with reltol=1e-4", flush=True)
+        folder_used, cpu = run_once(folder, tight, config, timeout_s, expect)
+        return folder_used, cpu
+
+
+class StepError(SimulationError):
+    pass
+
+
+def run_once(folder, text, config, timeout_s, expect):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -138,23 +159,27 @@ def run_one(folder, text, config, timeout_s, expect=("waves.txt",)):
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env, timeout=timeout_s)
-    wall = time.time() - start
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=env)
+        # reap this child alone, so its own CPU time is known while others run beside it
+        deadline = time.monotonic() + timeout_s
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SimulationError(f"ngspice ran out of time in {folder}")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text_log = (folder / "run.log").read_text(errors="replace")
-    cpu = None
-    for line in text_log.splitlines():
-        if "Total CPU time" in line or "totcputime" in line.lower():
-            try:
-                cpu = float(line.split("=")[-1].split()[0])
-            except (ValueError, IndexError):
-                pass
-    if cpu is None:
-        cpu = wall
-    if result.returncode != 0 or "error" in text_log.lower() and "simulation interrupted" in text_log.lower():
+    if "timestep too small" in text_log.lower():
+        raise StepError(f"ngspice stopped on a time step too small in {folder}")
+    if process.returncode != 0 or "simulation interrupted" in text_log.lower():
         raise SimulationError(f"ngspice failed in {folder} (see run.log)")
     for name in expect:
         if not (folder / name).exists():

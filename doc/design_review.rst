@@ -109,7 +109,9 @@ whether the part it needs is not built yet ("not built", listed in
      - A 5 pF decoupling capacitor does not fit the buffer's power share.
      - minor
      - 1 to 2 pF.
-     - ``stability`` bench, kick-recovery run at ss_cold, power bench
+     - ``stability`` bench; the proof's whole-circuit runs, which print the
+       vref error at the smp and latch edges after each point's kicks
+       (``kick_mv``); power bench
      - run
    * - R12
      - A long controller reset drags the preset filter towards vrefh, so the
@@ -139,7 +141,8 @@ whether the part it needs is not built yet ("not built", listed in
      - minor
      - The buffer is sized for about 20 fC, and the datasheet states the source
        condition for vin.
-     - kick-recovery run with a real previous point; proof with the 1 kOhm source
+     - ``proof`` bench, whose sine runs give every point a real previous point
+       through the 1 kOhm source and print ``kick_mv``
      - run
    * - R16
      - refinv had no vss port, the pwm polarity was not fixed, the memory was
@@ -159,8 +162,11 @@ whether the part it needs is not built yet ("not built", listed in
        counter, so the first sampling instant lies a fixed 35 ns (14 ticks)
        plus the long wait after the accepted start edge. ``event_valid`` is one
        400 MHz cycle long.
-     - logic bench case with a one-cycle start at every tick phase
-     - not built (the RTL has the fix; the logic bench is not built)
+     - ``ctrl_cases`` bench (row ``ctrl_start_case``): a one-cycle start at
+       each of the 20 tick phases, a held start and a start with the long
+       wait, each checked for its first sampling edge, and every event
+       checked to last one clock
+     - run
    * - C2
      - The proof can calibrate out a bit stored for the wrong point, because
        the ramps pass through the same path and the delay taken from them would

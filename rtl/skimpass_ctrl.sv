@@ -33,6 +33,7 @@ module skimpass_ctrl (
     logic       active;
     logic       bit_q;
     logic       gate;
+    logic       gated;
     logic       gclk;
     logic       run_pwm;
     logic [7:0] seq_code;
@@ -125,11 +126,17 @@ module skimpass_ctrl (
         .pwm   (pwm)
     );
 
-    // make each event one fast cycle long
+    // make each event one fast cycle long, once for each sequencer edge
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) event_valid <= 1'b0;
-        else        event_valid <= event_new && (tick == 5'd3);
+        if (!rst_n) begin
+            gated       <= 1'b0;
+            event_valid <= 1'b0;
+        end else begin
+            gated       <= gate;
+            event_valid <= event_new && gated;
+        end
 
-    assign busy = active;
+    // stay busy until the last event has been given
+    assign busy = active || gated || event_valid;
 
 endmodule
