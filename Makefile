@@ -6,7 +6,7 @@ CELLS := scin lshv preamp oos strongarm bias refinv reffilt refbuf
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
-.PHONY: all build netlist rtl proof test pytest clean
+.PHONY: all build netlist rtl proof test pytest plots clean
 
 all: proof
 
@@ -40,6 +40,10 @@ pytest:
 # Everything that CI runs
 test: build pytest
 	signoff run signoff/skimpass.toml
+
+# Redraw the document plots from the last sign-off run
+plots:
+	python3 tools/plots.py build/signoff/skimpass/spec
 
 clean:
 	rm -rf build

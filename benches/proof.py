@@ -98,13 +98,13 @@ def read_vref(folder):
 def kick_residuals(times, values, points):
     """Return the largest vref error (V) at the smp edge and at the latch edge.
 
-    Each error is taken against vref at tick 0.9 of the same point, before the
-    ph1 and ph2 kicks of that point.
+    Each error is taken against vref at tick 13 of the same point, the quietest
+    instant: twelve ticks after the ph1 kick and before the ph1-fall and ph2 kicks.
     """
     worst_smp = 0.0
     worst_latch = 0.0
     for point in range(points):
-        before = decide.value_at(times, values, whole.point_start_ns(point) + 0.9 * whole.TICK_NS)
+        before = decide.value_at(times, values, whole.point_start_ns(point) + 13 * whole.TICK_NS)
         at_smp = decide.value_at(times, values, whole.smp_edge_ns(point) + 0.5)
         at_latch = decide.value_at(times, values, whole.point_start_ns(point) + 19 * whole.TICK_NS + 0.2)
         worst_smp = max(worst_smp, abs(at_smp - before))

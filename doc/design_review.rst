@@ -5,7 +5,8 @@ The plan of skimpass was reviewed before any design work by reviewers who had
 only the specification and the plan. They worked concrete cases through it and
 reported only faults that they could show. The table keeps each failing case,
 its severity, the fix and the bench or test that covers it. A second round read
-the plan again and found the cases C1 and C2 at the end of the table.
+the plan again and found the cases C1 and C2 at the end of the table. C3 was
+found in the first whole-circuit runs.
 
 Status says whether the covering bench exists and runs in CI now ("run"), or
 whether the part it needs is not built yet ("not built", listed in
@@ -37,7 +38,10 @@ whether the part it needs is not built yet ("not built", listed in
        join vin to the buffer.
      - serious
      - ``lshv`` holds its output low whenever vdd is absent, whichever rail
-       comes first.
+       comes first. A vddh-supplied detector of vdd forces the latch and the
+       output low. The bench switches vdd off in 100 ns. A 10 ns fall leaves a
+       gate high for about 5 ns at ss_cold, so the README states the slowest
+       allowed vdd fall as an operating condition.
      - ``startup`` bench (vddh ramped in 1 us and 1 ms with vdd at 0, then vdd
        switched off) at every corner
      - run
@@ -180,3 +184,15 @@ whether the part it needs is not built yet ("not built", listed in
      - ``proof`` bench (``proof_aperture`` row); ``test_proofcheck`` shows a
        one-point slip failing the comparison
      - run
+   * - C3
+     - The ph2 kick at tick 16 is not recovered by the latch edge at tick 19.
+       The proof's sine runs show vref 2.1 to 4.0 mV away from its quiet value
+       (tick 13) at the latch edge, against 0.1 to 0.4 mV at the smp edge.
+       The P plate follows vref live in ph2, so about half of this, which
+       depends on the previous point's input, moves the trip point.
+     - minor (0.3 to 0.65 LSB, inside the proof's margin)
+     - Not fixed yet. The choices are a 2 pF decoupling capacitor with more
+       output-stage current, or a wider buffer bandwidth. The latch cannot
+       move later without taking the aperture beyond 12.5 ns.
+     - ``proof`` bench (``kick_mv``, and the kick residual of each code)
+     - open (listed in ``signoff/pending``)

@@ -54,8 +54,8 @@ def test_kick_residual_known_answer():
     values = []
     for t in times:
         phase = (t - whole.FIRST_EDGE_NS) % whole.POINT_NS
-        # a 2 mV dip that holds until tick 17, then a 0.5 mV one
-        dip = -0.002 if 1.2 * whole.TICK_NS < phase < 17 * whole.TICK_NS else 0.0
+        # a 2 mV step at tick 13.5 that lasts past the smp edge, then 0.5 mV from tick 17
+        dip = -0.002 if 13.5 * whole.TICK_NS < phase < 17 * whole.TICK_NS else 0.0
         dip += 0.0005 if phase > 17 * whole.TICK_NS else 0.0
         values.append(0.6 + dip)
     smp, latch = proof.kick_residuals(times, values, 4)
