@@ -30,9 +30,10 @@ build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)
 		$(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v 2> build/rtl/iverilog.log \
 		|| { cat build/rtl/iverilog.log; exit 1; }
 
-# Run the proof capture at the typical corner
+# Run the proof capture at the typical corner and show its stored and ideal bits
 proof: build
-	signoff sim signoff/skimpass.toml proof --corner tt
+	signoff sim signoff/skimpass.toml proof --corner tt --out build/proof
+	@grep -v '^proof: 5 runs' build/proof/spec/proof/tt/command.log
 
 pytest:
 	python3 -m pytest -q tests
