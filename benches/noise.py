@@ -28,6 +28,8 @@ def figures(folder, names):
                 found[name] = float(value.split()[0])
             except (ValueError, IndexError):
                 raise whole.SimulationError(f"cannot read {name} in {folder}/run.log")
+            if not math.isfinite(found[name]):
+                raise whole.SimulationError(f"{name} is not finite in {folder}/run.log")
     missing = [name for name in names if name not in found]
     if missing:
         raise whole.SimulationError(f"{folder}: no " + ", ".join(missing))
