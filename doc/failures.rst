@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the
-fix that is now in the design.
+fix that is now in the design. The figures come from schematic simulations run
+while each block was designed, at tt unless a corner is named, and are not
+repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +79,25 @@ fix that is now in the design.
        samples far too slow for CI. The global ``reltol=1e-4`` and a 20 ps
        print step forced about 40,000 time points for each microsecond.
      - The core benches use ngspice's default tolerance with Gear integration
-       and a 0.2 ns step, and the search uses 8 coarse and 9 fine points. A
-       search now takes about 60 CPU seconds. The decision bench keeps a 20 ps
+       and a 0.2 ns step, and the search uses 8 coarse and 13 fine points. A
+       search now takes 57 to 85 CPU seconds. The decision bench keeps a 20 ps
        step for its delay.
+   * - offset bench
+     - 4 of 90 mismatch samples stopped with no figure. A sample whose trip
+       point sat on a coarse step read that step one way in the coarse run and
+       the other way in the fine run, so the fine run never crossed.
+     - The fine run reaches half a coarse step beyond the bracket on both
+       sides.
+   * - comparator and proof benches
+     - A few runs stopped with "timestep too small", at the bench current's
+       node or a supply branch (decision at ss_cold, one mismatch sample).
+     - The bench current source has the 1 pF of its pad and line, and a run
+       that still stops is run once more at reltol=1e-4, which the log says.
+   * - controller
+     - After the last sweep point, ``event_valid`` repeated every point while
+       idle, because the stale sequencer event was sampled again at each tick 3.
+     - ``event_valid`` fires only after a sequencer edge.
+   * - controller
+     - ``busy`` fell at the last sequencer edge, one clock before the last
+       event, so a user that waits for ``busy`` low could lose it.
+     - ``busy`` stays high until the last event has been given.
