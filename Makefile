@@ -3,7 +3,8 @@
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELLS := scin lshv preamp oos strongarm bias refinv reffilt refbuf
-NETLISTS := $(CELLS:%=build/cells/%.spice)
+CORE_CELLS := scin preamp oos strongarm
+NETLISTS := $(CELLS:%=build/cells/%.spice) build/core/core.spice
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
 .PHONY: all build netlist rtl proof test pytest plots clean
@@ -22,6 +23,11 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Assemble the core's schematic from its leaf netlists and its subcircuit
+build/core/core.spice: $(CORE_CELLS:%=build/cells/%.spice) spice/core.spice
+	@mkdir -p build/core
+	cat $^ > $@
 
 # Compile the controller for ngspice d_cosim
 build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)

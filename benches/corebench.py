@@ -53,7 +53,6 @@ def core_deck(title, settings, vin_source, vref_volts, analysis, extra="", stati
 {header}
 .include {settings["SIGNOFF_NETLIST"]}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include {ROOT}/spice/core.spice
 
 * supplies and bench current
 vvdd vdd 0 {{vdd}}

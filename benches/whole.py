@@ -86,7 +86,6 @@ def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, e
 {header}
 .include {settings["SIGNOFF_NETLIST"]}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include {ROOT}/spice/core.spice
 .include {ROOT}/spice/reference.spice
 .include {ROOT}/spice/skimpass.spice
 
