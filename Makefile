@@ -7,7 +7,7 @@ CORE_CELLS := scin preamp oos strongarm
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/core/core.spice
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
-.PHONY: all build netlist rtl proof test pytest plots clean
+.PHONY: all build netlist rtl proof test pytest plots clean crossings
 
 all: proof
 
@@ -29,6 +29,20 @@ build/core/core.spice: $(CORE_CELLS:%=build/cells/%.spice) spice/core.spice
 	@mkdir -p build/core
 	cat $^ > $@
 
+# Draw the comparator core in Magic, then add EXTBlock over its rppd bodies
+.PHONY: layout
+layout: build/layout/core.gds
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@rm -rf build/layout/magic && mkdir -p build/layout
+	LAYOUT_OUT=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+		> build/layout/magic.log 2>&1 </dev/null
+	@grep -q '^core box' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/magic/core.gds $@
+
 # Compile the controller for ngspice d_cosim
 build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)
 	@mkdir -p build/rtl
@@ -45,7 +59,8 @@ pytest:
 	python3 -m pytest -q tests
 
 # Everything that CI runs
-test: build pytest
+test: build layout pytest
+	signoff run signoff/core.toml
 	signoff run signoff/skimpass.toml
 
 # Redraw the document plots from the last sign-off run

@@ -13,30 +13,102 @@ C {ipin.sym} -200 200 0 0 {name=p6 lab=ph2}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=smp}
 C {ipin.sym} -200 280 0 0 {name=p8 lab=vcm}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 200 -600 0 0 {name=C1
 model=cap_cmim
-w=9.95u
-l=9.95u
+w=4.95u
+l=4.95u
 m=1
 spiceprefix=X
 }
-N 200 -30 200 -50 {lab=topp}
-C {lab_pin.sym} 200 -50 0 0 {name=l0_c0 sig_type=std_logic lab=topp}
-N 200 30 200 50 {lab=botp}
-C {lab_pin.sym} 200 50 0 0 {name=l0_c1 sig_type=std_logic lab=botp}
-T {150 fF sample cap, top plate to preamp} 160 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C2
+N 200 -630 200 -650 {lab=topp}
+C {lab_pin.sym} 200 -650 0 0 {name=l20_c0 sig_type=std_logic lab=topp}
+N 200 -570 200 -550 {lab=botp}
+C {lab_pin.sym} 200 -550 0 0 {name=l20_c1 sig_type=std_logic lab=botp}
+T {37.5 fF unit, four make the 150 fF p sample cap} 160 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -600 0 0 {name=C2
 model=cap_cmim
-w=9.95u
-l=9.95u
+w=4.95u
+l=4.95u
 m=1
 spiceprefix=X
 }
-N 500 -30 500 -50 {lab=topn}
-C {lab_pin.sym} 500 -50 0 0 {name=l1_c0 sig_type=std_logic lab=topn}
-N 500 30 500 50 {lab=botn}
-C {lab_pin.sym} 500 50 0 0 {name=l1_c1 sig_type=std_logic lab=botn}
-T {150 fF sample cap, top plate to preamp} 460 75 0 0 0.2 0.2 {}
+N 500 -630 500 -650 {lab=topp}
+C {lab_pin.sym} 500 -650 0 0 {name=l21_c0 sig_type=std_logic lab=topp}
+N 500 -570 500 -550 {lab=botp}
+C {lab_pin.sym} 500 -550 0 0 {name=l21_c1 sig_type=std_logic lab=botp}
+T {unit of the common-centroid array} 460 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=C3
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 800 -630 800 -650 {lab=topp}
+C {lab_pin.sym} 800 -650 0 0 {name=l22_c0 sig_type=std_logic lab=topp}
+N 800 -570 800 -550 {lab=botp}
+C {lab_pin.sym} 800 -550 0 0 {name=l22_c1 sig_type=std_logic lab=botp}
+T {unit of the common-centroid array} 760 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -600 0 0 {name=C4
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 1100 -630 1100 -650 {lab=topp}
+C {lab_pin.sym} 1100 -650 0 0 {name=l23_c0 sig_type=std_logic lab=topp}
+N 1100 -570 1100 -550 {lab=botp}
+C {lab_pin.sym} 1100 -550 0 0 {name=l23_c1 sig_type=std_logic lab=botp}
+T {unit of the common-centroid array} 1060 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -600 0 0 {name=C5
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 1400 -630 1400 -650 {lab=topn}
+C {lab_pin.sym} 1400 -650 0 0 {name=l24_c0 sig_type=std_logic lab=topn}
+N 1400 -570 1400 -550 {lab=botn}
+C {lab_pin.sym} 1400 -550 0 0 {name=l24_c1 sig_type=std_logic lab=botn}
+T {37.5 fF unit, four make the 150 fF n sample cap} 1360 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -600 0 0 {name=C6
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 1700 -630 1700 -650 {lab=topn}
+C {lab_pin.sym} 1700 -650 0 0 {name=l25_c0 sig_type=std_logic lab=topn}
+N 1700 -570 1700 -550 {lab=botn}
+C {lab_pin.sym} 1700 -550 0 0 {name=l25_c1 sig_type=std_logic lab=botn}
+T {unit of the common-centroid array} 1660 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -600 0 0 {name=C7
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 2000 -630 2000 -650 {lab=topn}
+C {lab_pin.sym} 2000 -650 0 0 {name=l26_c0 sig_type=std_logic lab=topn}
+N 2000 -570 2000 -550 {lab=botn}
+C {lab_pin.sym} 2000 -550 0 0 {name=l26_c1 sig_type=std_logic lab=botn}
+T {unit of the common-centroid array} 1960 -525 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -600 0 0 {name=C8
+model=cap_cmim
+w=4.95u
+l=4.95u
+m=1
+spiceprefix=X
+}
+N 2300 -630 2300 -650 {lab=topn}
+C {lab_pin.sym} 2300 -650 0 0 {name=l27_c0 sig_type=std_logic lab=topn}
+N 2300 -570 2300 -550 {lab=botn}
+C {lab_pin.sym} 2300 -550 0 0 {name=l27_c1 sig_type=std_logic lab=botn}
+T {unit of the common-centroid array} 2260 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M1
 l=0.45u
 w=4u
@@ -139,15 +211,3 @@ C {lab_pin.sym} 520 350 0 0 {name=l7_S sig_type=std_logic lab=vcm}
 N 520 300 540 300 {lab=vss}
 C {lab_pin.sym} 540 300 0 1 {name=l7_B sig_type=std_logic lab=vss}
 T {w: equal to M5 so injection cancels} 460 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-N 800 270 800 250 {lab=botp}
-C {lab_pin.sym} 800 250 0 0 {name=l8_c0 sig_type=std_logic lab=botp}
-N 800 330 800 350 {lab=vss}
-C {lab_pin.sym} 800 350 0 0 {name=l8_c1 sig_type=std_logic lab=vss}
-T {bottom plate wiring} 760 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-N 1100 270 1100 250 {lab=botn}
-C {lab_pin.sym} 1100 250 0 0 {name=l9_c0 sig_type=std_logic lab=botn}
-N 1100 330 1100 350 {lab=vss}
-C {lab_pin.sym} 1100 350 0 0 {name=l9_c1 sig_type=std_logic lab=vss}
-T {bottom plate wiring} 1060 375 0 0 0.2 0.2 {}

@@ -13,8 +13,8 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=0.15u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -27,11 +27,28 @@ N 220 30 220 50 {lab=tail}
 C {lab_pin.sym} 220 50 0 0 {name=l0_S sig_type=std_logic lab=tail}
 N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 0 1 {name=l0_B sig_type=std_logic lab=vss}
-T {w: input pair, offset over preamp gain stays small} 160 75 0 0 0.2 0.2 {}
+T {w: input pair, two 2u units a side, offset over preamp gain stays small} 160 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M27
+l=0.15u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 220 -330 220 -350 {lab=xa}
+C {lab_pin.sym} 220 -350 0 0 {name=l27_D sig_type=std_logic lab=xa}
+N 180 -300 160 -300 {lab=inp}
+C {lab_pin.sym} 160 -300 0 0 {name=l27_G sig_type=std_logic lab=inp}
+N 220 -270 220 -250 {lab=tail}
+C {lab_pin.sym} 220 -250 0 0 {name=l27_S sig_type=std_logic lab=tail}
+N 220 -300 240 -300 {lab=vss}
+C {lab_pin.sym} 240 -300 0 1 {name=l27_B sig_type=std_logic lab=vss}
+T {second unit of M1, interdigitated} 160 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.15u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -45,6 +62,23 @@ C {lab_pin.sym} 520 50 0 0 {name=l1_S sig_type=std_logic lab=tail}
 N 520 0 540 0 {lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l1_B sig_type=std_logic lab=vss}
 T {w: matched to M1} 460 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M28
+l=0.15u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 520 -330 520 -350 {lab=xb}
+C {lab_pin.sym} 520 -350 0 0 {name=l28_D sig_type=std_logic lab=xb}
+N 480 -300 460 -300 {lab=inn}
+C {lab_pin.sym} 460 -300 0 0 {name=l28_G sig_type=std_logic lab=inn}
+N 520 -270 520 -250 {lab=tail}
+C {lab_pin.sym} 520 -250 0 0 {name=l28_S sig_type=std_logic lab=tail}
+N 520 -300 540 -300 {lab=vss}
+C {lab_pin.sym} 540 -300 0 1 {name=l28_B sig_type=std_logic lab=vss}
+T {second unit of M2} 460 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M0
 l=0.13u
 w=4u

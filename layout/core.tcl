@@ -1,0 +1,754 @@
+# skimpass comparator core layout
+
+# Run from the repository root. LAYOUT_OUT names the output folder.
+if {[info exists env(LAYOUT_OUT)]} {
+    set outdir [file normalize $env(LAYOUT_OUT)]
+} else {
+    set outdir [file normalize build/layout/magic]
+}
+file mkdir $outdir
+cd $outdir
+load core
+box 0 0 0 0
+
+# Drawing primitives
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias between metal n and n+1: cut, its box, and each metal's pad as width and height.
+# Pads are flush with the 0.24 um tracks and 0.2 um drops, so that no notch is left.
+set viaspec {
+    1 {via1 0.2 metal1 {0.3 0.3} metal2 {0.2 0.3}}
+    2 {via2 0.2 metal2 {0.2 0.3} metal3 {0.3 0.24}}
+    3 {via3 0.2 metal3 {0.3 0.24} metal4 {0.2 0.3}}
+    4 {via4 0.2 metal4 {0.2 0.3} metal5 {0.3 0.3}}
+    5 {via5 0.62 metal5 {0.62 0.62} metal6 {1.7 1.7}}
+    6 {via6 1.9 metal6 {1.9 1.9} metal7 {2.0 2.0}}
+}
+
+proc pad {layer x y size} {
+    lassign $size width height
+    set hw [expr {$width / 2.0}]
+    set hh [expr {$height / 2.0}]
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc via {lower x y} {
+    lassign [dict get $::viaspec $lower] cut size bottom bottompad top toppad
+    pad $bottom $x $y $bottompad
+    pad $top $x $y $toppad
+    square $cut $x $y $size
+}
+
+# Stacked vias; the inner metals get pads large enough for the minimum area
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+        set inner [expr {$level + 1}]
+        if {$level + 1 < $to && $inner <= 4} {
+            if {$inner == 3} {
+                pad metal3 $x $y {0.5 0.3}
+            } else {
+                pad metal$inner $x $y {0.3 0.5}
+            }
+        }
+    }
+}
+
+# Devices from the kit's generators; pins are kept in ::pin
+
+# Place a device with its left edge at xleft and its body centre at yc, return its right edge
+proc device {name generator xleft yc args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    lassign [box values] llx lly urx ury
+    set labels {}
+    set index [port first]
+    while {$index >= 0} {
+        set label [port $index name]
+        box 0 0 0 0
+        findlabel $label
+        lassign [box values] lx ly
+        lappend labels $label $lx $ly
+        set index [port $index next]
+    }
+    load core
+    set xc [expr {$xleft - $llx}]
+    select cell $name
+    move to [snap [expr {$xc + $llx}]]um [snap [expr {$yc + $lly}]]um
+    select clear
+    set ::pin($name,xc) $xc
+    set ::pin($name,yc) $yc
+    foreach {label lx ly} $labels {
+        set ::pin($name,$label) [list [expr {$xc + $lx}] [expr {$yc + $ly}]]
+    }
+    return [expr {$xc + $urx}]
+}
+
+# MOS: strips alternate drain and source from the left, the gate contact is on top or bottom
+proc mos {name generator xleft yc w l nf {gate top}} {
+    if {$gate eq "top"} {
+        set contacts {topc 1 botc 0}
+    } else {
+        set contacts {topc 0 botc 1}
+    }
+    set right [device $name $generator $xleft $yc w $w l $l nf $nf guard 0 conn_gates 0 viagate 0 {*}$contacts]
+    set ::pin($name,side) [expr {$gate eq "top" ? 1 : -1}]
+    if {![info exists ::pin($name,G)]} {set ::pin($name,G) $::pin($name,G0)}
+    if {$nf == 1} {
+        set first [lindex $::pin($name,D) 0]
+        set pitch [expr {[lindex $::pin($name,S) 0] - $first}]
+    } else {
+        set first [lindex $::pin($name,D0) 0]
+        set pitch [expr {[lindex $::pin($name,S1) 0] - $first}]
+    }
+    set ::pin($name,D) {}
+    set ::pin($name,S) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {lappend ::pin($name,D) $x} else {lappend ::pin($name,S) $x}
+    }
+
+    # Strap the gate contacts on metal1 away from the strips. The strap is as wide as the via
+    # pad above it, so that the contact, strap and pad leave no metal1 notch.
+    set yg [lindex $::pin($name,G) 1]
+    set x1 [expr {$first + $pitch / 2.0}]
+    set x2 [expr {$x1 + ($nf - 1) * $pitch}]
+    rect metal1 [expr {$x1 - 0.15}] $yg [expr {$x2 + 0.15}] [expr {$yg + 0.5 * $::pin($name,side)}]
+    set ::pin($name,G) [list $x1 $yg]
+    set ::pin($name,w) $w
+    return $right
+}
+
+# Tie a dummy's gate, drain and source together on metal1
+proc tie_dummy {name} {
+    set strips [concat $::pin($name,D) $::pin($name,S)]
+    set x1 [expr {[tcl::mathfunc::min {*}$strips] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$strips] + 0.15}]
+    set top [expr {$::pin($name,yc) + $::pin($name,w) / 2.0}]
+    set gate [lindex $::pin($name,G) 1]
+    rect metal1 $x1 [expr {$top - 0.4}] $x2 [expr {$gate + 0.15}]
+}
+
+# Routing channels: metal3 tracks, metal2 drops from pins, metal4 spines across channels
+
+proc track {name y} {
+    if {[info exists ::track($name)]} {
+        if {$::track($name) != $y} {error "track $name redefined at $y"}
+        return
+    }
+    set ::track($name) $y
+    set ::span($name) {}
+}
+
+proc reach {name x} {
+    lappend ::span($name) $x
+}
+
+# Drop every strip of a terminal to a track
+proc sd {device terminal name} {
+    set y $::track($name)
+    foreach x $::pin($device,$terminal) {
+        vwire metal2 $x $::pin($device,yc) $y 0.2
+        via 2 $x $y
+        reach $name $x
+    }
+}
+
+# Drop the gate strap to a track. The gate carries no via of its own, because a metal2
+# pad on the contact sits too close to the strips; via1 is set 0.35 um out on the strap.
+proc gd {device name} {
+    lassign $::pin($device,G) x yg
+    set yv [expr {$yg + 0.35 * $::pin($device,side)}]
+    via 1 $x $yv
+    set y $::track($name)
+    set far [expr {$y + 0.75 * $::pin($device,side)}]
+    if {abs($y - $yv) > 0.75} {set far $y}
+    vwire metal2 $x $yv $far 0.2
+    via 2 $x $y
+    reach $name $x
+}
+
+# Drop a resistor or other labelled pad to a track
+proc pd {device label name} {
+    lassign $::pin($device,$label) x yp
+    set y $::track($name)
+    vwire metal2 $x $yp $y 0.2
+    via 2 $x $y
+    reach $name $x
+}
+
+proc spine {x args} {
+    set ys {}
+    foreach name $args {
+        set y $::track($name)
+        via 3 $x $y
+        reach $name $x
+        lappend ys $y
+    }
+    vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] 0.2
+}
+
+proc draw_tracks {} {
+    foreach name [array names ::span] {
+        if {[llength $::span($name)] == 0} continue
+        set x1 [expr {[tcl::mathfunc::min {*}$::span($name)] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$::span($name)] + 0.15}]
+        hwire metal3 $x1 $x2 $::track($name) 0.24
+    }
+}
+
+# Substrate tap and vss rail on metal1
+proc vss_rail {x1 x2 y} {
+    rect metal1 $x1 $y $x2 [expr {$y + 0.6}]
+    box [snap [expr {$x1 + 0.3}]]um [snap [expr {$y + 0.22}]]um [snap [expr {$x2 - 0.3}]]um [snap [expr {$y + 0.38}]]um
+    sg13g2::subconn_draw
+}
+
+# Well tap column for pmos bodies, inside an nwell that the caller draws
+proc ntap {x y1 y2} {
+    rect nsc [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    rect nsd [expr {$x - 0.15}] [expr {$y1 - 0.07}] [expr {$x + 0.15}] [expr {$y2 + 0.07}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
+}
+
+# Connect a metal3 track to the metal1 rail below with a metal2 strap
+proc to_rail {x yrail name} {
+    via 1 $x $yrail
+    vwire metal2 $x $yrail $::track($name) 0.2
+    via 2 $x $::track($name)
+    reach $name $x
+}
+
+proc pin_label {name layer x y index} {
+    set x1 [snap [expr {$x - 0.05}]]
+    set y1 [snap [expr {$y - 0.05}]]
+    box ${x1}um ${y1}um [snap [expr {$x1 + 0.1}]]um [snap [expr {$y1 + 0.1}]]um
+    label $name FreeSans 0.2 0 0 0 c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Floorplan
+
+# Every block but the sampler sits on the rail at y = 0
+set rail_y 0.0
+set vdd_y 28.1
+set pitch_track 0.5
+
+# Sampling capacitor array: units on a 7.5 um pitch, four rows by six columns, a ring of dummies
+set unit_w 4.95
+set unit_pitch 7.5
+set unit_half [expr {$unit_w / 2.0 + 0.6}]
+set plate_half 2.275
+
+# Sampler origin: its rail sits low so that the array centre meets the first preamplifier's inputs
+set scin_y -16.15
+set array_x 8.0
+set array_y [expr {$scin_y + 13.3}]
+
+proc unit_x {column} { expr {$::array_x + $::unit_half + $column * $::unit_pitch} }
+proc unit_y {row} { expr {$::array_y + $::unit_half + $row * $::unit_pitch} }
+
+set top_n_y [expr {$scin_y + 10.8}]
+set top_p_y [expr {$array_y + 4 * $unit_pitch - $unit_pitch + 2 * $unit_half + 2.5}]
+
+# Preamplifier inputs and their top-plate drops
+set pre_inp_y 11.2
+set pre_inn_y 11.7
+set drop_n_x 54.0
+set drop_p_x 58.0
+set pre1_x 60.5
+
+# Sampler: switches, top-plate resets and the capacitor array
+proc draw_scin {} {
+    set y0 $::scin_y
+    vss_rail 0.0 17.0 $y0
+
+    # bottom-plate switch channel
+    track vin [expr {$y0 + 1.2}]
+    track vref [expr {$y0 + 1.7}]
+    track botp [expr {$y0 + 2.2}]
+    track botn [expr {$y0 + 2.7}]
+    track ph1 [expr {$y0 + 6.2}]
+    track ph2 [expr {$y0 + 6.7}]
+
+    # bottom-plate switches, hv, 4 um in two fingers
+    set row_y [expr {$y0 + 4.2}]
+    set x 3.02
+    foreach {name drain gate source} {
+        SW1 vin ph1 botp  SW2 vref ph1 botn  SW3 vref ph2 botp  SW4 vin ph2 botn
+    } {
+        set right [mos $name sg13_hv_nmos $x $row_y 2 0.45 2]
+        sd $name D $drain
+        sd $name S $source
+        gd $name $gate
+        set x [expr {$right + 1.54}]
+    }
+    reach vin 0.3
+    reach vref 0.3
+    reach ph1 0.3
+    reach ph2 0.3
+
+    # top-plate resets to vcm on smp, one beside each top-plate track
+    track smp_n [expr {$::top_n_y - 2.6}]
+    track topn_local $::top_n_y
+    track vcm_n [expr {$::top_n_y + 0.5}]
+    mos RSTN sg13_hv_nmos 3.435 [expr {$::top_n_y - 1.2}] 1 0.45 1 bottom
+    sd RSTN D topn_local
+    sd RSTN S vcm_n
+    gd RSTN smp_n
+
+    track smp_p [expr {$::top_p_y + 2.6}]
+    track topp_local $::top_p_y
+    track vcm_p [expr {$::top_p_y - 0.5}]
+    mos RSTP sg13_hv_nmos 3.435 [expr {$::top_p_y + 1.2}] 1 0.45 1
+    sd RSTP D topp_local
+    sd RSTP S vcm_p
+    gd RSTP smp_p
+
+    spine 1.0 smp_n smp_p
+    spine 1.5 vcm_n vcm_p
+    set xn [lindex $::pin(RSTN,D) 0]
+    set xp [lindex $::pin(RSTP,D) 0]
+    stack $xn $::top_n_y 3 7
+    stack $xp $::top_p_y 3 7
+    reach topn_local [expr {$xn - 0.4}]
+    reach topp_local [expr {$xp - 0.4}]
+
+    # tap beside the upper reset, tied to the dummy ring through metal5
+    set tap_x 5.9
+    set tap_y [expr {$::top_p_y + 1.2}]
+    box [snap [expr {$tap_x - 0.3}]]um [snap [expr {$tap_y - 0.5}]]um [snap [expr {$tap_x + 0.3}]]um [snap [expr {$tap_y + 0.5}]]um
+    sg13g2::subconn_draw
+    stack $tap_x $tap_y 1 5
+    set ring_top [expr {[unit_y 3] + $::unit_half}]
+    vwire metal5 $tap_x [expr {[unit_y 3] - 0.5}] [expr {$tap_y + 0.3}] 0.6
+    hwire metal5 [expr {$tap_x - 0.3}] [expr {$::array_x + 0.5}] [unit_y 3] 1.0
+
+    # capacitor units: ABBA over BAAB, A on the p side, ring of dummies
+    set plan {
+        3 {D D D D D D}
+        2 {D P N N P D}
+        1 {D N P P N D}
+        0 {D D D D D D}
+    }
+    foreach {row sides} $plan {
+        for {set column 0} {$column < 6} {incr column} {
+            set side [lindex $sides $column]
+            set name C${side}_${row}_$column
+            set ::unit($row,$column) $side
+            device $name cap_cmim [expr {[unit_x $column] - $::unit_half}] [unit_y $row] w $::unit_w l $::unit_w
+        }
+    }
+
+    # join the middle units of each active row on TopMetal1
+    foreach row {1 2} {
+        rect metal6 [unit_x 2] [expr {[unit_y $row] - $::plate_half}] [unit_x 3] [expr {[unit_y $row] + $::plate_half}]
+    }
+
+    # top plates up to TopMetal2, p to the upper track and n to the lower one
+    foreach {row column side} {2 1 P  2 4 P  1 3 P  1 1 N  1 4 N  2 2 N} {
+        set x [unit_x $column]
+        set y [unit_y $row]
+        via 6 $x $y
+        if {$side eq "P"} {
+            vwire metal7 $x $y $::top_p_y 2.0
+        } else {
+            vwire metal7 $x $::top_n_y $y 2.0
+        }
+    }
+    hwire metal7 [expr {$xp - 1.0}] [expr {$::drop_p_x + 1.0}] $::top_p_y 2.0
+    hwire metal7 [expr {$xn - 1.0}] [expr {$::drop_n_x + 1.0}] $::top_n_y 2.0
+
+    # bottom plates: two metal3 lines a row, each unit drops on its own side's line
+    set bottom_p_x 7.0
+    set bottom_n_x 6.5
+    foreach row {1 2} {
+        set yp [expr {[unit_y $row] + 1.2}]
+        set yn [expr {[unit_y $row] - 1.2}]
+        track botp_$row $yp
+        track botn_$row $yn
+        for {set column 1} {$column < 5} {incr column} {
+            set x [expr {[unit_x $column] - $::unit_half + 0.3}]
+            if {$::unit($row,$column) eq "P"} {
+                stack $x $yp 3 5
+                reach botp_$row $x
+            } else {
+                stack $x $yn 3 5
+                reach botn_$row $x
+            }
+        }
+    }
+    spine $bottom_p_x botp botp_1 botp_2
+    spine $bottom_n_x botn botn_1 botn_2
+
+    # dummy ring: metal5 bridges, TopMetal1 bridges with a TopVia1 in each gap
+    set ring {}
+    for {set column 0} {$column < 6} {incr column} {lappend ring [list 3 $column]}
+    for {set row 2} {$row >= 0} {incr row -1} {lappend ring [list $row 5]}
+    for {set column 4} {$column >= 0} {incr column -1} {lappend ring [list 0 $column]}
+    for {set row 1} {$row <= 3} {incr row} {lappend ring [list $row 0]}
+    foreach here [lrange $ring 0 end-1] next [lrange $ring 1 end] {
+        lassign $here r1 c1
+        lassign $next r2 c2
+        set x1 [unit_x $c1]
+        set y1 [unit_y $r1]
+        set x2 [unit_x $c2]
+        set y2 [unit_y $r2]
+        if {$r1 == $r2} {
+            rect metal5 $x1 [expr {$y1 - $::unit_half}] $x2 [expr {$y1 + $::unit_half}]
+            hwire metal6 $x1 $x2 $y1 1.7
+        } else {
+            rect metal5 [expr {$x1 - $::unit_half}] $y1 [expr {$x1 + $::unit_half}] $y2
+            vwire metal6 $x1 $y1 $y2 1.7
+        }
+        via 5 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # dummy ring down to the rail
+    set x [unit_x 0]
+    set y [expr {[unit_y 0] - $::unit_half + 0.3}]
+    via 4 $x $y
+    vwire metal4 $x [expr {$y0 + 0.3}] $y 0.3
+    stack $x [expr {$y0 + 0.3}] 1 4
+}
+
+# Preamplifier: pair row with dummies, tail, four load segments
+proc draw_preamp {prefix x0 order inp inn out_p out_n} {
+    set y0 $::rail_y
+    track ${prefix}vss [expr {$y0 + 1.2}]
+    track ${prefix}tail [expr {$y0 + 1.7}]
+    track $out_n [expr {$y0 + 2.2}]
+    track $out_p [expr {$y0 + 2.7}]
+    track vbn [expr {$y0 + 12.2}]
+    track ${prefix}mid1 [expr {$y0 + 12.7}]
+    track ${prefix}mid2 [expr {$y0 + 13.2}]
+    track vdd $::vdd_y
+    track ${out_n}_top [expr {$::vdd_y + 0.5}]
+    track ${out_p}_top [expr {$::vdd_y + 1.0}]
+
+    # input pair units, w 4 each, 0.42 um apart
+    set pair_y [expr {$y0 + 5.3}]
+    set x [expr {$x0 + 0.56}]
+    set units [concat D $order D]
+    set count(A) 0
+    set count(B) 0
+    foreach unit $units {
+        if {$unit eq "D"} {
+            set name ${prefix}MD[incr count(D)]
+        } else {
+            set name ${prefix}M$unit[incr count($unit)]
+        }
+        set x [expr {[mos $name sg13_lv_nmos $x $pair_y 4 0.2 1] + 0.42}]
+        switch $unit {
+            D {
+                tie_dummy $name
+                sd $name D ${prefix}vss
+                sd $name S ${prefix}vss
+            }
+            A {
+                sd $name D $out_n
+                sd $name S ${prefix}tail
+                gd $name $inp
+            }
+            B {
+                sd $name D $out_p
+                sd $name S ${prefix}tail
+                gd $name $inn
+            }
+        }
+    }
+
+    # tail, 28 um in four fingers of 1 um length
+    set tail_x [expr {$x + 0.58}]
+    set right [mos ${prefix}MT sg13_lv_nmos $tail_x [expr {$y0 + 6.8}] 7 1 4]
+    sd ${prefix}MT D ${prefix}tail
+    sd ${prefix}MT S ${prefix}vss
+    gd ${prefix}MT vbn
+    to_rail [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] ${prefix}vss
+
+    # loads: R1 (outn) and R2 (outp) in two series segments each, interdigitated
+    set res_y [expr {$y0 + 13.9 + 6.73}]
+    set column 0
+    foreach {name top bottom} [list \
+        ${prefix}R1A vdd ${prefix}mid1  ${prefix}R2A vdd ${prefix}mid2 \
+        ${prefix}R1B ${out_n}_top ${prefix}mid1  ${prefix}R2B ${out_p}_top ${prefix}mid2] {
+        set rx [expr {$x0 + 2.75 + 2.0 * $column}]
+        device $name rppd $rx $res_y w 0.5 l 12.9 guard 0 bar 0
+        lassign $::pin($name,R1) px py
+        rect metal1 [expr {$px - 0.23}] [expr {$py - 0.15}] [expr {$px + 0.23}] [expr {$py + 0.35}]
+        pd $name R1 $top
+        lassign $::pin($name,R2) px py
+        rect metal1 [expr {$px - 0.23}] [expr {$py - 0.35}] [expr {$px + 0.23}] [expr {$py + 0.15}]
+        pd $name R2 $bottom
+        incr column
+    }
+
+    # outputs from the pair channel to the loads
+    set ::spine_n($prefix) [expr {$right + 0.55}]
+    set ::spine_p($prefix) [expr {$right + 1.05}]
+    spine $::spine_n($prefix) $out_n ${out_n}_top
+    spine $::spine_p($prefix) $out_p ${out_p}_top
+    return [expr {$right + 1.55}]
+}
+
+# Offset-storage stage: two capacitors side by side and the resets of the next input
+proc draw_oos {prefix x0 in_p in_n out_p out_n rst vcmx} {
+    set cap_y 20.0
+    set cx1 [expr {$x0 + 6.35}]
+    set cx2 [expr {$cx1 + 13.5}]
+    device ${prefix}C1 cap_cmim [expr {$cx1 - 6.35}] $cap_y w 11.5 l 11.5
+    device ${prefix}C2 cap_cmim [expr {$cx2 - 6.35}] $cap_y w 11.5 l 11.5
+
+    # bottom plates from the preamplifier's output spines
+    set spine_p $::spine_p($::source($prefix))
+    set spine_n $::spine_n($::source($prefix))
+    track ${prefix}bp $cap_y
+    track ${prefix}bn [expr {$cap_y - 1.0}]
+    spine $spine_p ${prefix}bp
+    spine $spine_n ${prefix}bn
+    set xb1 [expr {$cx1 - 6.05}]
+    set xb2 [expr {$cx2 - 6.05}]
+    stack $xb1 $cap_y 3 5
+    stack $xb2 [expr {$cap_y - 1.0}] 3 5
+    reach ${prefix}bp $xb1
+    reach ${prefix}bn $xb2
+
+    # top plates down to the next input tracks
+    via 6 $cx1 $cap_y
+    via 6 $cx2 $cap_y
+    vwire metal7 $cx1 $::track($out_p) $cap_y 2.0
+    vwire metal7 $cx2 $::track($out_n) $cap_y 2.0
+    stack $cx1 $::track($out_p) 3 7
+    stack $cx2 $::track($out_n) 3 7
+    reach $out_p $cx1
+    reach $out_n $cx2
+
+    # resets, hv, gate contact below
+    track $vcmx 10.7
+    track $rst 8.3
+    set sw_y 9.5
+    mos ${prefix}S1 sg13_hv_nmos [expr {$cx1 + 1.935}] $sw_y 0.5 0.45 1 bottom
+    mos ${prefix}S2 sg13_hv_nmos [expr {$cx2 + 1.935}] $sw_y 0.5 0.45 1 bottom
+    sd ${prefix}S1 D $out_p
+    sd ${prefix}S2 D $out_n
+    sd ${prefix}S1 S $vcmx
+    sd ${prefix}S2 S $vcmx
+    gd ${prefix}S1 $rst
+    gd ${prefix}S2 $rst
+    return [expr {$cx2 + 6.35}]
+}
+
+# StrongARM latch with SR output: one row, nmos then pmos
+proc draw_strongarm {x0} {
+    set y0 $::rail_y
+    set names {vss tail xa xb la lb sa sb qi qib q qb pa pb vddl}
+    set k 0
+    foreach name $names {
+        track sa_$name [expr {$y0 + 1.2 + $::pitch_track * $k}]
+        incr k
+    }
+    track sa_clk [expr {$y0 + 12.2}]
+    set k 0
+    foreach name {la lb sa sb qi qib} {
+        track sa_g$name [expr {$y0 + 12.7 + 0.5 * $k}]
+        incr k
+    }
+
+    set body_y [expr {$y0 + 9.8}]
+    set x [expr {$x0 + 0.5}]
+
+    # input pair units interdigitated between dummies, w 2 each
+    set count(A) 0
+    set count(B) 0
+    set count(D) 0
+    foreach unit {D A B A B D} {
+        set name SA_M$unit[incr count($unit)]
+        set x [expr {[mos $name sg13_lv_nmos $x $body_y 2 0.15 1] + 0.4}]
+        switch $unit {
+            D {
+                tie_dummy $name
+                sd $name D sa_vss
+                sd $name S sa_vss
+            }
+            A {
+                sd $name D sa_xa
+                sd $name S sa_tail
+                gd $name a3p
+            }
+            B {
+                sd $name D sa_xb
+                sd $name S sa_tail
+                gd $name a3n
+            }
+        }
+    }
+
+    # nmos: name w nf drain gate source
+    set nmos {
+        M0  2   2 tail clk vss
+        M3  2   1 la  glb xa
+        M4  2   1 lb  gla xb
+        M12 0.5 1 sa  gla vss
+        M14 0.5 1 sb  glb vss
+        M17 0.5 1 qi  gsb vss
+        M18 0.5 1 qi  gqib vss
+        M21 0.5 1 qib gsa vss
+        M22 0.5 1 qib gqi vss
+        M24 1   1 q   gqib vss
+        M26 1   1 qb  gqi vss
+    }
+    foreach {name w nf drain gate source} $nmos {
+        set yc [expr {$body_y - 1.0 + $w / 2.0}]
+        set x [expr {[mos SA_$name sg13_lv_nmos $x $yc $w 0.13 $nf] + 0.4}]
+        sd SA_$name D sa_$drain
+        sd SA_$name S sa_$source
+        gd SA_$name sa_$gate
+    }
+
+    # pmos region in its own nwell
+    set x [expr {$x + 1.6}]
+    set well_x1 [expr {$x - 1.2}]
+    set pmos {
+        M9  1 xa  clk vdd
+        M10 1 xb  clk vdd
+        M7  1 la  clk vdd
+        M5  2 la  glb vdd
+        M6  2 lb  gla vdd
+        M8  1 lb  clk vdd
+        M11 1 sa  gla vdd
+        M13 1 sb  glb vdd
+        M15 2 pa  gsb vdd
+        M16 2 qi  gqib pa
+        M19 2 pb  gsa vdd
+        M20 2 qib gqi pb
+        M23 2 q   gqib vdd
+        M25 2 qb  gqi vdd
+    }
+    ntap [expr {$x - 0.6}] [expr {$body_y - 0.9}] [expr {$body_y + 0.9}]
+    set tap1 [expr {$x - 0.6}]
+    foreach {name w drain gate source} $pmos {
+        set yc [expr {$body_y - 1.0 + $w / 2.0}]
+        set x [expr {[mos SA_$name sg13_lv_pmos $x $yc $w 0.13 1] + 0.4}]
+        set drain_track sa_$drain
+        if {$drain eq "vdd"} {set drain_track sa_vddl}
+        set source_track sa_$source
+        if {$source eq "vdd"} {set source_track sa_vddl}
+        sd SA_$name D $drain_track
+        sd SA_$name S $source_track
+        gd SA_$name sa_$gate
+    }
+    set tap2 [expr {$x + 0.2}]
+    ntap $tap2 [expr {$body_y - 0.9}] [expr {$body_y + 0.9}]
+    rect nwell $well_x1 [expr {$body_y - 1.45}] [expr {$tap2 + 0.6}] [expr {$body_y + 1.6}]
+    foreach tap [list $tap1 $tap2] {
+        via 1 $tap [expr {$body_y - 0.7}]
+        vwire metal2 $tap $::track(sa_vddl) [expr {$body_y - 0.7}] 0.2
+        via 2 $tap $::track(sa_vddl)
+        reach sa_vddl $tap
+    }
+
+    # cross-channel spines
+    set x [expr {$tap2 + 1.2}]
+    foreach name {la lb sa sb qi qib} {
+        spine $x sa_$name sa_g$name
+        set x [expr {$x + 0.5}]
+    }
+    to_rail [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] sa_vss
+    spine $x sa_vddl vdd
+    return [expr {$x + 0.5}]
+}
+
+# Draw the core
+
+draw_scin
+
+# first preamplifier: common-centroid pair; its inputs are crossed (inp on topn)
+track topn $pre_inp_y
+track topp $pre_inn_y
+stack $drop_n_x $pre_inp_y 3 7
+stack $drop_p_x $pre_inn_y 3 7
+reach topn $drop_n_x
+reach topp $drop_p_x
+vwire metal7 $drop_n_x $top_n_y $pre_inp_y 2.0
+vwire metal7 $drop_p_x $pre_inn_y $top_p_y 2.0
+set x [draw_preamp P1_ $pre1_x {A B B A} topn topp o1p o1n]
+
+# first offset storage and second preamplifier: interdigitated pair
+track a2p $pre_inp_y
+track a2n $pre_inn_y
+set source(O1_) P1_
+set x [draw_oos O1_ [expr {$x + 1.5}] o1p o1n a2p a2n rst2 vcm2]
+set x [draw_preamp P2_ [expr {$x + 1.5}] {A B A B} a2p a2n o2p o2n]
+
+# second offset storage and the latch
+track a3p $pre_inp_y
+track a3n $pre_inn_y
+set source(O2_) P2_
+set x [draw_oos O2_ [expr {$x + 1.5}] o2p o2n a3p a3n rst3 vcm3]
+set right [draw_strongarm [expr {$x + 4.0}]]
+
+# rails: the common one at y = 0, strapped to the sampler's
+vss_rail 0.0 $right $rail_y
+vwire metal1 0.3 $scin_y $rail_y 0.6
+
+draw_tracks
+
+# Ports in the schematic's order
+set index 1
+foreach {name layer x y} [list \
+    vin metal3 0.5 $track(vin) \
+    vref metal3 0.5 $track(vref) \
+    ph1 metal3 0.5 $track(ph1) \
+    ph2 metal3 0.5 $track(ph2) \
+    smp metal4 1.0 [expr {$track(smp_n) + 1.0}] \
+    rst2 metal3 [lindex $span(rst2) 0] $track(rst2) \
+    rst3 metal3 [lindex $span(rst3) 0] $track(rst3) \
+    latch metal3 [lindex $span(sa_clk) 0] $track(sa_clk) \
+    dout metal3 [lindex $span(sa_q) 0] $track(sa_q) \
+    vbn metal3 [lindex $span(vbn) 0] $track(vbn) \
+    vcm metal4 1.5 [expr {$track(vcm_n) + 1.0}] \
+    vcm2 metal3 [lindex $span(vcm2) 0] $track(vcm2) \
+    vcm3 metal3 [lindex $span(vcm3) 0] $track(vcm3) \
+    vdd metal3 [lindex $span(vdd) 0] $track(vdd) \
+    vss metal1 1.0 [expr {$rail_y + 0.3}]] {
+    pin_label $name $layer $x $y $index
+    incr index
+}
+
+select top cell
+puts "core box: [box values]"
+writeall force
+gds write core.gds
+quit -noprompt
