@@ -101,3 +101,18 @@ repeated by CI.
      - ``busy`` fell at the last sequencer edge, one clock before the last
        event, so a user that waits for ``busy`` low could lose it.
      - ``busy`` stays high until the last event has been given.
+   * - core layout
+     - The first DRC run of the drawn core found 77 Metal2 spacing errors
+       (M2.b) next to the transistor strips, and minimum-area errors on
+       Metal2 to Metal4 (M2.d, M3.d, M4.d). The generator's gate bar
+       (``conn_gates 1``) sits on Metal2 beside the source and drain strips,
+       and the via pads were smaller than the minimum metal area.
+     - The transistors are generated with ``conn_gates 0 viagate 0`` and the
+       script draws its own Metal1 gate strap with its via1 0.35 um away.
+       Every via pad is sized for the minimum area.
+   * - core layout
+     - Keeping the generator's gate via beside the script's strap gave via1
+       spacing errors (V1.b), and a strap narrower than the via pad left
+       Metal1 notches (M1.b).
+     - The generator's gate via is off, and the strap is as wide as the via
+       pad.
