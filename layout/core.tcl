@@ -280,17 +280,62 @@ set array_y [expr {$scin_y + 13.3}]
 proc unit_x {column} { expr {$::array_x + $::unit_half + $column * $::unit_pitch} }
 proc unit_y {row} { expr {$::array_y + $::unit_half + $row * $::unit_pitch} }
 
-set top_n_y [expr {$scin_y + 10.8}]
-set top_p_y [expr {$array_y + 4 * $unit_pitch - $unit_pitch + 2 * $unit_half + 2.5}]
-
-# Preamplifier inputs and their top-plate drops
+# Preamplifier inputs
 set pre_inp_y 11.2
 set pre_inn_y 11.7
-set drop_n_x 54.0
-set drop_p_x 58.0
-set pre1_x 60.5
+set top_n_y 9.2
+set top_p_y 11.7
 
-# Sampler: switches, top-plate resets and the capacitor array
+# Top-plate strap across the dummy row, as an offset from row 2
+set strap_top 6.0
+
+# Paint a TopMetal2 strap of the p top plate and its image for the n plate, turned
+# 180 degrees about the array centre
+proc plate_strap {x1 y1 x2 y2} {
+    set cx [expr {([unit_x 0] + [unit_x 5])}]
+    set cy [expr {([unit_y 0] + [unit_y 3])}]
+    rect metal7 $x1 $y1 $x2 $y2
+    rect metal7 [expr {$cx - $x1}] [expr {$cy - $y1}] [expr {$cx - $x2}] [expr {$cy - $y2}]
+}
+
+proc plate_via {x y} {
+    set cx [expr {([unit_x 0] + [unit_x 5])}]
+    set cy [expr {([unit_y 0] + [unit_y 3])}]
+    via 6 $x $y
+    via 6 [expr {$cx - $x}] [expr {$cy - $y}]
+}
+
+# Top-plate straps. The p units are A (2,1), B (1,2 and 1,3) and C (2,4). A joins B through the
+# corner between them, and A joins C over the channel above the middle n units; the n straps
+# are the same turned 180 degrees. Each strap runs over its own plates where it can, and
+# crosses a gap at most 0.5 um from the other side's plates.
+proc draw_plate_straps {} {
+    set edge [expr {$::plate_half}]
+    set x1 [unit_x 1]
+    set x2 [unit_x 2]
+    set x4 [unit_x 4]
+    set y1 [unit_y 1]
+    set y2 [unit_y 2]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set ytop [expr {$y2 + $::strap_top}]
+
+    # A down through the corner into B, a step in the corner keeps 0.95 um from the n plates
+    set xi [expr {($x1 + $x2) / 2.0}]
+    set gap [expr {$xi - $x1 - $edge}]
+    plate_via [expr {$x1 + $edge - 1.0}] $y2
+    plate_strap [expr {$x1 + $edge - 2.0}] [expr {$yc + $gap - 2.0}] [expr {$x1 + $edge}] [expr {$ytop + 1.0}]
+    plate_strap [expr {$x1 + $edge - 2.0}] [expr {$yc + $gap - 2.0}] [expr {$xi + 1.0}] [expr {$yc + $gap}]
+    plate_strap [expr {$xi - 1.0}] [expr {$yc - $gap}] [expr {$x2 - $edge + 2.0}] [expr {$yc - $gap + 2.0}]
+    plate_strap [expr {$x2 - $edge}] [expr {$y1 - 0.5}] [expr {$x2 - $edge + 2.0}] [expr {$yc - $gap + 2.0}]
+    plate_via [expr {$x2 - $edge + 1.0}] [expr {$y1 + 0.5}]
+
+    # A across the top to C
+    plate_strap [expr {$x1 + $edge - 2.0}] [expr {$ytop - 1.0}] [expr {$x4 - $edge + 2.0}] [expr {$ytop + 1.0}]
+    plate_strap [expr {$x4 - $edge}] $y2 [expr {$x4 - $edge + 2.0}] [expr {$ytop + 1.0}]
+    plate_via [expr {$x4 - $edge + 1.0}] [expr {$y2 + 1.0}]
+}
+
+# Sampler: switches and the capacitor array
 proc draw_scin {} {
     set y0 $::scin_y
     vss_rail 0.0 17.0 $y0
@@ -320,42 +365,6 @@ proc draw_scin {} {
     reach ph1 0.3
     reach ph2 0.3
 
-    # top-plate resets to vcm on smp, one beside each top-plate track
-    track smp_n [expr {$::top_n_y - 2.6}]
-    track topn_local $::top_n_y
-    track vcm_n [expr {$::top_n_y + 0.5}]
-    mos RSTN sg13_hv_nmos 3.435 [expr {$::top_n_y - 1.2}] 1 0.45 1 bottom
-    sd RSTN D topn_local
-    sd RSTN S vcm_n
-    gd RSTN smp_n
-
-    track smp_p [expr {$::top_p_y + 2.6}]
-    track topp_local $::top_p_y
-    track vcm_p [expr {$::top_p_y - 0.5}]
-    mos RSTP sg13_hv_nmos 3.435 [expr {$::top_p_y + 1.2}] 1 0.45 1
-    sd RSTP D topp_local
-    sd RSTP S vcm_p
-    gd RSTP smp_p
-
-    spine 1.0 smp_n smp_p
-    spine 1.5 vcm_n vcm_p
-    set xn [lindex $::pin(RSTN,D) 0]
-    set xp [lindex $::pin(RSTP,D) 0]
-    stack $xn $::top_n_y 3 7
-    stack $xp $::top_p_y 3 7
-    reach topn_local [expr {$xn - 0.4}]
-    reach topp_local [expr {$xp - 0.4}]
-
-    # tap beside the upper reset, tied to the dummy ring through metal5
-    set tap_x 5.9
-    set tap_y [expr {$::top_p_y + 1.2}]
-    box [snap [expr {$tap_x - 0.3}]]um [snap [expr {$tap_y - 0.5}]]um [snap [expr {$tap_x + 0.3}]]um [snap [expr {$tap_y + 0.5}]]um
-    sg13g2::subconn_draw
-    stack $tap_x $tap_y 1 5
-    set ring_top [expr {[unit_y 3] + $::unit_half}]
-    vwire metal5 $tap_x [expr {[unit_y 3] - 0.5}] [expr {$tap_y + 0.3}] 0.6
-    hwire metal5 [expr {$tap_x - 0.3}] [expr {$::array_x + 0.5}] [unit_y 3] 1.0
-
     # capacitor units: ABBA over BAAB, A on the p side, ring of dummies
     set plan {
         3 {D D D D D D}
@@ -377,19 +386,8 @@ proc draw_scin {} {
         rect metal6 [unit_x 2] [expr {[unit_y $row] - $::plate_half}] [unit_x 3] [expr {[unit_y $row] + $::plate_half}]
     }
 
-    # top plates up to TopMetal2, p to the upper track and n to the lower one
-    foreach {row column side} {2 1 P  2 4 P  1 3 P  1 1 N  1 4 N  2 2 N} {
-        set x [unit_x $column]
-        set y [unit_y $row]
-        via 6 $x $y
-        if {$side eq "P"} {
-            vwire metal7 $x $y $::top_p_y 2.0
-        } else {
-            vwire metal7 $x $::top_n_y $y 2.0
-        }
-    }
-    hwire metal7 [expr {$xp - 1.0}] [expr {$::drop_p_x + 1.0}] $::top_p_y 2.0
-    hwire metal7 [expr {$xn - 1.0}] [expr {$::drop_n_x + 1.0}] $::top_n_y 2.0
+    # top plates strapped on TopMetal2 over the array
+    draw_plate_straps
 
     # bottom plates: two metal3 lines a row, each unit drops on its own side's line
     set bottom_p_x 7.0
@@ -447,16 +445,17 @@ proc draw_scin {} {
 # Preamplifier: pair row with dummies, tail, four load segments
 proc draw_preamp {prefix x0 order inp inn out_p out_n} {
     set y0 $::rail_y
+    # the tail runs between the outputs below, vdd between them above
     track ${prefix}vss [expr {$y0 + 1.2}]
-    track ${prefix}tail [expr {$y0 + 1.7}]
-    track $out_n [expr {$y0 + 2.2}]
+    track $out_n [expr {$y0 + 1.7}]
+    track ${prefix}tail [expr {$y0 + 2.2}]
     track $out_p [expr {$y0 + 2.7}]
     track vbn [expr {$y0 + 12.2}]
     track ${prefix}mid1 [expr {$y0 + 12.7}]
     track ${prefix}mid2 [expr {$y0 + 13.2}]
     track vdd $::vdd_y
-    track ${out_n}_top [expr {$::vdd_y + 0.5}]
-    track ${out_p}_top [expr {$::vdd_y + 1.0}]
+    track ${out_n}_top [expr {$::vdd_y - 0.5}]
+    track ${out_p}_top [expr {$::vdd_y + 0.5}]
 
     # input pair units, w 4 each, 0.42 um apart
     set pair_y [expr {$y0 + 5.3}]
@@ -517,10 +516,10 @@ proc draw_preamp {prefix x0 order inp inn out_p out_n} {
 
     # outputs from the pair channel to the loads
     set ::spine_n($prefix) [expr {$right + 0.55}]
-    set ::spine_p($prefix) [expr {$right + 1.05}]
+    set ::spine_p($prefix) [expr {$right + 1.55}]
     spine $::spine_n($prefix) $out_n ${out_n}_top
     spine $::spine_p($prefix) $out_p ${out_p}_top
-    return [expr {$right + 1.55}]
+    return [expr {$right + 2.05}]
 }
 
 # Offset-storage stage: two capacitors side by side and the resets of the next input
@@ -573,7 +572,8 @@ proc draw_oos {prefix x0 in_p in_n out_p out_n rst vcmx} {
 # StrongARM latch with SR output: one row, nmos then pmos
 proc draw_strongarm {x0} {
     set y0 $::rail_y
-    set names {vss tail xa xb la lb sa sb qi qib q qb pa pb vddl}
+    # la and lb run on either side of a vss shield, each beside its own set-reset input
+    set names {vss tail xa xb qi qib q qb pa pb sa la shield lb sb vddl}
     set k 0
     foreach name $names {
         track sa_$name [expr {$y0 + 1.2 + $::pitch_track * $k}]
@@ -581,7 +581,7 @@ proc draw_strongarm {x0} {
     }
     track sa_clk [expr {$y0 + 12.2}]
     set k 0
-    foreach name {la lb sa sb qi qib} {
+    foreach name {qi qib sa la gshield lb sb} {
         track sa_g$name [expr {$y0 + 12.7 + 0.5 * $k}]
         incr k
     }
@@ -674,18 +674,22 @@ proc draw_strongarm {x0} {
     rect nwell $well_x1 [expr {$body_y - 1.45}] [expr {$tap2 + 0.6}] [expr {$body_y + 1.6}]
     foreach tap [list $tap1 $tap2] {
         via 1 $tap [expr {$body_y - 0.7}]
-        vwire metal2 $tap $::track(sa_vddl) [expr {$body_y - 0.7}] 0.2
+        vwire metal2 $tap [expr {$::track(sa_vddl) - 0.4}] [expr {$body_y - 0.7}] 0.2
         via 2 $tap $::track(sa_vddl)
         reach sa_vddl $tap
     }
 
-    # cross-channel spines
+    # cross-channel spines, la and lb at the outside
     set x [expr {$tap2 + 1.2}]
-    foreach name {la lb sa sb qi qib} {
+    foreach name {la sa qi qib sb lb} {
         spine $x sa_$name sa_g$name
         set x [expr {$x + 0.5}]
     }
     to_rail [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] sa_vss
+    to_rail [expr {$x0 - 0.3}] [expr {$y0 + 0.3}] sa_shield
+    to_rail [expr {$x0 - 0.8}] [expr {$y0 + 0.3}] sa_ggshield
+    reach sa_shield $x
+    reach sa_ggshield $x
     spine $x sa_vddl vdd
     return [expr {$x + 0.5}]
 }
@@ -694,15 +698,36 @@ proc draw_strongarm {x0} {
 
 draw_scin
 
-# first preamplifier: common-centroid pair; its inputs are crossed (inp on topn)
-track topn $pre_inp_y
-track topp $pre_inn_y
-stack $drop_n_x $pre_inp_y 3 7
-stack $drop_p_x $pre_inn_y 3 7
-reach topn $drop_n_x
-reach topp $drop_p_x
-vwire metal7 $drop_n_x $top_n_y $pre_inp_y 2.0
-vwire metal7 $drop_p_x $pre_inn_y $top_p_y 2.0
+# top plates out along the dummy channels to stacks beside the array
+set stack_x [expr {[unit_x 5] + $unit_half + 2.0}]
+set exit_p_y [expr {[unit_y 2] + $strap_top}]
+set exit_n_y [expr {[unit_y 1] - $strap_top}]
+set column [expr {[unit_x 4] - $plate_half}]
+rect metal7 $column [expr {$exit_p_y - 1.0}] [expr {$stack_x + 1.0}] [expr {$exit_p_y + 1.0}]
+rect metal7 $column [expr {$exit_n_y - 1.0}] [expr {$stack_x + 1.0}] [expr {$exit_n_y + 1.0}]
+stack $stack_x $exit_p_y 4 7
+stack $stack_x $exit_n_y 4 7
+
+# first preamplifier inputs, 2.5 um apart and crossed (inp on topn)
+track topn $top_n_y
+track topp $top_p_y
+foreach {name y} [list topp $exit_p_y topn $exit_n_y] {
+    via 3 $stack_x $track($name)
+    vwire metal4 $stack_x $track($name) $y 0.2
+    reach $name $stack_x
+}
+
+# top-plate resets to vcm on smp, between the stacks and the preamplifier
+track vcm 4.0
+track smp 5.0
+set x [expr {$stack_x + 1.4}]
+foreach {name plate} {RSTN topn RSTP topp} {
+    set x [expr {[mos $name sg13_hv_nmos $x 7.0 1 0.45 1 bottom] + 0.6}]
+    sd $name D $plate
+    sd $name S vcm
+    gd $name smp
+}
+set pre1_x [expr {$x + 0.4}]
 set x [draw_preamp P1_ $pre1_x {A B B A} topn topp o1p o1n]
 
 # first offset storage and second preamplifier: interdigitated pair
@@ -732,13 +757,13 @@ foreach {name layer x y} [list \
     vref metal3 0.5 $track(vref) \
     ph1 metal3 0.5 $track(ph1) \
     ph2 metal3 0.5 $track(ph2) \
-    smp metal4 1.0 [expr {$track(smp_n) + 1.0}] \
+    smp metal3 [lindex $span(smp) 0] $track(smp) \
     rst2 metal3 [lindex $span(rst2) 0] $track(rst2) \
     rst3 metal3 [lindex $span(rst3) 0] $track(rst3) \
     latch metal3 [lindex $span(sa_clk) 0] $track(sa_clk) \
     dout metal3 [lindex $span(sa_q) 0] $track(sa_q) \
     vbn metal3 [lindex $span(vbn) 0] $track(vbn) \
-    vcm metal4 1.5 [expr {$track(vcm_n) + 1.0}] \
+    vcm metal3 [lindex $span(vcm) 0] $track(vcm) \
     vcm2 metal3 [lindex $span(vcm2) 0] $track(vcm2) \
     vcm3 metal3 [lindex $span(vcm3) 0] $track(vcm3) \
     vdd metal3 [lindex $span(vdd) 0] $track(vdd) \
