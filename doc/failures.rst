@@ -116,3 +116,16 @@ repeated by CI.
        Metal1 notches (M1.b).
      - The generator's gate via is off, and the strap is as wide as the via
        pad.
+   * - core layout
+     - Each sampling top plate carried about 20 fF of wiring (5.2 fF of it
+       between topp and topn), so alpha fell towards 0.75. The top plates
+       ran as TopMetal2 tracks around the whole array to reset switches at
+       its far side. The latch nodes la and lb coupled by 15.9 fF, and the
+       first-stage outputs by 9.3 fF, on long parallel runs at minimum
+       spacing.
+     - The four units of each side are strapped on TopMetal2 over the
+       array, and the reset switches sit between the array and the first
+       preamplifier. la and lb run on either side of a vss shield. Each top
+       plate now carries about 15 fF (3.7 fF between them), la to lb 0.9 fF
+       and o1p to o1n 3.3 fF. About 5.7 fF a side is the array itself
+       (neighbouring plates and dummies at a 7.5 um pitch).
