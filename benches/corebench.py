@@ -1,12 +1,13 @@
-"""Comparator core runs: bias, level shifters and core with real-edged phases."""
+"""Comparator core runs through the IP's own bias, level shifters and reference."""
 
 import os
 from pathlib import Path
 
 from benches import whole
-from tools import aperture, decide
+from tools import decide, dutycycle, proofcheck, spicenet, tripsearch
 
 ROOT = whole.ROOT
+CORE = "xdut.xcore"
 
 # phase edges in ticks of 2.5 ns: (rise tick, fall tick); latch rises at 19 and falls at 20
 PHASES = {
@@ -18,6 +19,31 @@ PHASES = {
     "latch": (19, 20),
 }
 START_NS = 5.0
+QUIET_TICK = 13
+
+# trip search: one lead point, then seven decisions from 2 mV steps down to a 0.0625 mV bracket,
+# centred 1 mV above vref
+LEAD_POINTS = 1
+SEARCH_STEPS = tripsearch.halving_steps(0.002, 7)
+SEARCH_GUESS = 0.001
+# the search reads dout 3 ns after the latch edge and moves vin within the next 0.2 ns,
+# while ph1 and ph2 are both open
+CAPTURE_NS = 0.5
+MOVE_NS = 0.2
+BRACKET_TOLERANCE = 0.0001
+WINDOW_NS = 2.4
+PATH_TOLERANCE = 0.00002
+
+
+def core_source(settings):
+    """Return "schematic" if the netlist's core is built from leaf cells, else "extracted layout"."""
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    cells = spicenet.subcircuits(netlist.read_text())
+    if "core" not in cells:
+        raise whole.SimulationError(f"{netlist} defines no subcircuit core")
+    leaves = [line for line in cells["core"].lines
+              if (found := spicenet.instance(line)) is not None and found[2] in cells]
+    return "schematic" if leaves else "extracted layout"
 
 
 def phase_source(name, vdd):
@@ -28,30 +54,24 @@ def phase_source(name, vdd):
             f"{whole.POINT_NS}n)")
 
 
+def point_ns(point, tick=0.0):
+    return START_NS + point * whole.POINT_NS + tick * whole.TICK_NS
+
+
 def smp_edge_ns(point):
-    return START_NS + point * whole.POINT_NS + PHASES["smp"][1] * whole.TICK_NS
+    return point_ns(point, PHASES["smp"][1])
 
 
 def latch_edge_ns(point):
-    return START_NS + point * whole.POINT_NS + PHASES["latch"][0] * whole.TICK_NS
+    return point_ns(point, PHASES["latch"][0])
 
 
-def core_deck(title, settings, vin_source, vref_volts, analysis, extra="", static=None):
-    """Return a deck of the core with its bias and level shifters.
-
-    static maps every phase to 0 or 1 for an operating point, .ac or .noise
-    run; without it the phases run point after point.
-    """
-    vdd = float(settings["SIGNOFF_VDD"])
+def deck_text(title, settings, vin_lines, reference_lines, phases, analysis, extra):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = Path(settings["SIGNOFF_HEADER"]).read_text()
-    if static is None:
-        phases = "\n".join(phase_source(name, vdd) for name in PHASES)
-    else:
-        phases = "\n".join(f"v{name}_src {name}_r 0 dc {vdd * static[name]}" for name in PHASES)
     return f"""{title}
 {header}
-.include {settings["SIGNOFF_NETLIST"]}
+{whole.netlist_includes(settings)}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and bench current
@@ -63,26 +83,17 @@ ibias vdd ibias 10u
 cibias ibias 0 1p
 
 * signal through the chip's 1 kOhm source, which is taken as noiseless
-{vin_source}
+{vin_lines}
 rsource vin_src vin 1k noisy=0
 
-* reference input as the buffer leaves it: bench level behind its decoupling capacitor
-vref_src vref_src 0 dc {vref_volts} ac 0
-rref vref_src vref 200 noisy=0
-cref vref 0 1.5p
+{reference_lines}
 
 * real-edged phases from kit buffers
 {phases}
 {whole.PHASE_DRIVERS}
-* bias, level shifters and core
-xbias ibias vbn vbp_h vcm vcm2 vcm3 vdd vddh 0 bias
-xls_ph1 ph1 ph1_h vdd vddh 0 lshv
-xls_ph2 ph2 ph2_h vdd vddh 0 lshv
-xls_smp smp smp_h vdd vddh 0 lshv
-xls_rst2 rst2 rst2_h vdd vddh 0 lshv
-xls_rst3 rst3 rst3_h vdd vddh 0 lshv
-xcore vin vref ph1_h ph2_h smp_h rst2_h rst3_h latch dout vbn vcm vcm2 vcm3 vdd 0 core
-xrx dout_rx dout vdd_dig 0 sg13g2_buf_1
+* the analog top: bias, reference, level shifters and core
+xdut vin vrefh vrefl ibias pwm ph1 ph2 smp rst2 rst3 latch dout vref vdd vddh 0 skimpass
+xrx_dout dout_rx dout vdd_dig 0 sg13g2_buf_1
 {extra}
 .option method=gear
 .control
@@ -93,57 +104,201 @@ set num_threads=1
 """
 
 
-def staircase(levels, vref_volts, first_point=0):
-    """Return a PWL vin that holds vref + levels[k] through point k, changing at tick 0.5."""
-    rows = []
-    for point, level in enumerate(levels):
-        begin = START_NS + (first_point + point) * whole.POINT_NS + 0.5 * whole.TICK_NS
-        if point == 0:
-            rows.append((0.0, vref_volts + level))
-        else:
-            rows.append((begin - 0.2, vref_volts + levels[point - 1]))
-        rows.append((begin, vref_volts + level))
-    body = " ".join(f"{t:.4f}n {v:.7f}" for t, v in rows)
-    return f"vsig vin_src 0 pwl({body})"
-
-
-LEAD_LEVEL = -0.02
-
-
-def staircase_run(settings, folder, levels, vref_volts):
-    """Simulate one staircase and return the decision of each level (after a lead point)."""
+def transient_deck(title, settings, vin_lines, code, stop_ns, analysis, extra=""):
+    """Return a deck with the phases running point after point and pwm at a steady code."""
     vdd = float(settings["SIGNOFF_VDD"])
-    steps = [LEAD_LEVEL] + list(levels)
-    stop = START_NS + len(steps) * whole.POINT_NS + 2.0
-    analysis = (f"save v(latch) v(dout)\ntran 0.2n {stop:.2f}n\n"
-                "wrdata waves.txt v(latch) v(dout)")
-    text = core_deck(f"* skimpass core staircase", settings,
-                     staircase(steps, vref_volts), vref_volts, analysis)
-    _, cpu = whole.run_one(folder, text, None, 1200)
-    rows = decide.read_table(Path(folder) / "waves.txt", 2)
-    times = [row[0] for row in rows]
-    latch = [row[1] for row in rows]
-    dout = [row[2] for row in rows]
-    edges = [latch_edge_ns(point) * 1e-9 for point in range(len(steps))]
-    results = decide.decide(times, latch, dout, vdd, edges, 2.4e-9)
-    bits = [bit for bit, _ in results[1:]]
-    if any(bit is None for bit in bits):
-        raise whole.SimulationError(f"an undecided point in {folder}")
-    return bits, cpu
+    level = proofcheck.code_level(code)
+    reference = f"""* bench rails and the code's duty-cycle stream through a kit buffer
+vvrefh vrefh 0 1.0
+vvrefl vrefl 0 0.2
+{dutycycle.pwm_source("vpwm_src", "pwm_r", code, stop_ns + whole.POINT_NS, vdd)}
+xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
+
+* filter preset at the code level ({level:.6f} V)
+{whole.preset_lines(level)}"""
+    phases = "\n".join(phase_source(name, vdd) for name in PHASES)
+    return deck_text(title, settings, vin_lines, reference, phases, analysis, extra)
 
 
-def trip_search(settings, run_dir, vref_volts):
-    """Return the trip point (V, vin - vref) from a coarse and a fine staircase."""
-    coarse_first, coarse_step = -0.008, 0.002
-    coarse = [coarse_first + k * coarse_step for k in range(8)]
-    bits, cpu_coarse = staircase_run(settings, Path(run_dir) / "trip_coarse", coarse, vref_volts)
-    estimate = aperture.transition(bits, coarse_first, coarse_step, rising=False)
-    print(f"trip: coarse bits {''.join(map(str, bits))} -> {estimate * 1e3:.2f} mV", flush=True)
-    # reach half a coarse step beyond the bracket, because a point at the trip may read either way
-    fine_first, fine_step = estimate - 0.0015, 0.00025
-    fine = [fine_first + k * fine_step for k in range(13)]
-    bits, cpu_fine = staircase_run(settings, Path(run_dir) / "trip_fine", fine, vref_volts)
-    trip = aperture.transition(bits, fine_first, fine_step, rising=False)
-    print(f"trip: fine bits {''.join(map(str, bits))} -> {trip * 1e3:.3f} mV "
-          f"({cpu_coarse + cpu_fine:.1f} s of CPU)", flush=True)
-    return trip
+def static_deck(title, settings, vin_lines, level, state, analysis, extra=""):
+    """Return a deck for an operating point, .ac or .noise with every phase held.
+
+    state maps each phase to 0 or 1. pwm is held low and the upper bench rail
+    is moved to the level, so the real inverter, filter and buffer carry it
+    without a stream.
+    """
+    vdd = float(settings["SIGNOFF_VDD"])
+    if set(state) != set(PHASES):
+        raise ValueError("a static state must set every phase")
+    reference = f"""* pwm held low, upper bench rail at the level
+vvrefh vrefh 0 {level}
+vvrefl vrefl 0 0.2
+vpwm_src pwm_r 0 dc 0
+xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2"""
+    phases = "\n".join(f"v{name}_src {name}_r 0 dc {vdd * state[name]}" for name in PHASES)
+    return deck_text(title, settings, vin_lines, reference, phases, analysis, extra)
+
+
+def search_lines(steps, captures, points, vdd, after=()):
+    """Return the bench source of vin: a successive approximation, then an optional pattern.
+
+    The search runs in vin - vref, with vref held at each point's quiet tick.
+    Point LEAD_POINTS + k is decided at SEARCH_GUESS + x_k, with x_0 = 0 and x_k
+    one step of steps[k - 1] below x_(k-1) after a 1 and above it after a 0.
+    Each decision is read by a flip-flop at the next point's start. after lists
+    (relative, volts) for the points that follow the captures: a relative point
+    sits volts from SEARCH_GUESS + x_captures, the other at volts.
+    """
+    if not 1 <= captures <= len(steps):
+        raise ValueError("captures must lie between 1 and the number of steps")
+    ticks = [point_ns(LEAD_POINTS + k) + CAPTURE_NS for k in range(1, captures + 1)]
+    clocks = "\n".join(f"vsearch_clk{k} search_clk{k} 0 pwl(0 0 {moment:.4f}n 0 {moment + 0.01:.4f}n 1)"
+                       for k, moment in enumerate(ticks, 1))
+    analog_clocks = " ".join(f"search_clk{k}" for k in range(1, captures + 1))
+    digital_clocks = " ".join(f"search_clk{k}_d" for k in range(1, captures + 1))
+    flops = "\n".join(f"asearch_q{k} dout_d search_clk{k}_d NULL NULL search_q{k}_d search_nq{k}_d search_ff\n"
+                      f"asearch_a{k} one_d search_clk{k}_d NULL NULL search_a{k}_d search_na{k}_d search_ff"
+                      for k in range(1, captures + 1))
+    digital = " ".join(f"search_q{k}_d search_a{k}_d" for k in range(1, captures + 1))
+    analog = " ".join(f"search_q{k} search_a{k}" for k in range(1, captures + 1))
+    terms = " + ".join(f"{steps[k - 1]:.9g}*(v(search_a{k}) - 2*v(search_q{k}))"
+                       for k in range(1, captures + 1))
+    searched = f"(v(search_held) + {SEARCH_GUESS:.9g} + {terms})"
+    windows = []
+    for point in range(points):
+        begin, end = point_ns(point, QUIET_TICK - 0.4), point_ns(point, QUIET_TICK)
+        windows += [(begin - 0.1, 0), (begin, 1), (end, 1), (end + 0.1, 0)]
+    gate = "0 1 0.5n 1 0.6n 0 " + " ".join(f"{moment:.4f}n {value}" for moment, value in windows)
+    if after:
+        first = LEAD_POINTS + captures
+        weights = [1.0] + [1.0 if relative else 0.0 for relative, _ in after]
+        offsets = [0.0] + [volts for _, volts in after]
+        moments = [point_ns(first + index) + CAPTURE_NS for index in range(len(after))]
+        shaping = (f"vsearch_weight search_weight 0 pwl({pwl_steps(moments, weights)})\n"
+                   f"vsearch_pattern search_pattern 0 pwl({pwl_steps(moments, offsets)})\n")
+        expression = f"v(search_weight) * {searched} + v(search_pattern)"
+    else:
+        shaping = ""
+        expression = searched
+    return f"""* successive approximation of vin about the trip, a bench source outside the IP
+* vref is copied without load in a 1 ns window before each quiet tick and held; the 1 nS
+* floor gives the held node a path for the operating point
+bsearch_hold 0 search_held i = (10m * v(search_gate) + 1n) * (v(vref) - v(search_held))
+csearch_hold search_held 0 1p
+vsearch_gate search_gate 0 pwl({gate})
+{clocks}
+asearch_clocks [{analog_clocks}] [{digital_clocks}] search_clock_in
+.model search_clock_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+asearch_dout [dout_rx] [dout_d] search_dout_in
+.model search_dout_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+asearch_one one_d search_high
+.model search_high d_pullup
+{flops}
+.model search_ff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
+asearch_out [{digital}] [{analog}] search_out
+.model search_out dac_bridge out_low=0 out_high=1 t_rise={MOVE_NS}n t_fall={MOVE_NS}n
+{shaping}bsearch vin_src 0 v = {expression}"""
+
+
+def pwl_steps(moments, values):
+    """Return a PWL body that holds values[0], then moves to values[k + 1] at moments[k]."""
+    rows = [(0.0, values[0])]
+    for moment, before, after in zip(moments, values, values[1:]):
+        rows.append((moment, before))
+        rows.append((moment + MOVE_NS, after))
+    return " ".join(f"{moment:.4f}n {value:.9g}" for moment, value in rows)
+
+
+class Search:
+    """Decisions, input levels and vref of one search run.
+
+    registered holds each search decision as the search source's flip-flop
+    took it, which is the decision that moved vin.
+    """
+
+    def __init__(self, folder, code, times, latch, dout, vref, vin, vdd, points, registered):
+        edges = [latch_edge_ns(point) * 1e-9 for point in range(points)]
+        results = decide.decide(times, latch, dout, vdd, edges, WINDOW_NS * 1e-9)
+        self.folder = folder
+        self.code = code
+        self.bits = [bit for bit, _ in results]
+        self.delays = [delay for _, delay in results]
+        self.read = [level_bit(decide.value_at(times, dout, (point_ns(point + 1) + CAPTURE_NS) * 1e-9), vdd)
+                     for point in range(points)]
+        self.registered = {LEAD_POINTS + index: bit for index, bit in enumerate(registered)}
+        quiet = [point_ns(point, QUIET_TICK) * 1e-9 for point in range(points)]
+        self.vref = [decide.value_at(times, vref, moment) for moment in quiet]
+        self.vin = [decide.value_at(times, vin, moment) for moment in quiet]
+        self.cpu = 0.0
+
+    def difference(self, point):
+        return self.vin[point] - self.vref[point]
+
+    def late(self, decisions):
+        """Return the search points whose decision was not settled within the window."""
+        points = range(LEAD_POINTS, LEAD_POINTS + decisions)
+        return [point for point in points if self.bits[point] != self.registered.get(point)]
+
+    def trip(self, decisions):
+        """Return the trip (V, vin - vref at the quiet tick) from the first decisions."""
+        points = range(LEAD_POINTS, LEAD_POINTS + decisions)
+        bits = [self.registered.get(point) for point in points]
+        if any(bit not in (0, 1) for bit in bits):
+            raise whole.SimulationError(f"the search in {self.folder} registered no decision "
+                                        f"for every point")
+        for point, bit in zip(points, bits):
+            if self.read[point] is not None and self.read[point] != bit:
+                raise whole.SimulationError(f"point {point} in {self.folder}: dout held {self.read[point]} "
+                                            f"but the search registered {bit}")
+        differences = [self.difference(point) for point in points]
+        try:
+            tripsearch.check_path([value - SEARCH_GUESS for value in differences], bits, SEARCH_STEPS,
+                                  PATH_TOLERANCE)
+            return tripsearch.trip(differences, bits, BRACKET_TOLERANCE)
+        except ValueError as error:
+            raise whole.SimulationError(f"trip search in {self.folder}: {error}")
+
+
+def level_bit(value, vdd):
+    """Return 1 above three quarters of vdd, 0 below a quarter, else None."""
+    if value > 0.75 * vdd:
+        return 1
+    if value < 0.25 * vdd:
+        return 0
+    return None
+
+
+def search_run(settings, folder, code, after=(), step_ns=0.5):
+    """Run a trip search at a code, followed by the after pattern, and return its Search."""
+    vdd = float(settings["SIGNOFF_VDD"])
+    captures = len(SEARCH_STEPS)
+    points = LEAD_POINTS + captures + len(after)
+    stop = point_ns(points) + 1.0
+    saves = "v(latch) v(dout) v(vref) v(vin_src)"
+    registers = " ".join(f"v(search_q{k})" for k in range(1, captures + 1))
+    analysis = (f"save {saves} {registers}\ntran {step_ns:g}n {stop:.2f}n\n"
+                f"wrdata waves.txt {saves}\nwrdata registers.txt {registers}")
+    text = transient_deck(f"* skimpass core trip search at code {code}", settings,
+                          search_lines(SEARCH_STEPS, captures, points, vdd, after),
+                          code, stop, analysis)
+    _, cpu = whole.run_one(folder, text, None, 1200, expect=("waves.txt", "registers.txt"))
+    try:
+        rows = decide.read_table(Path(folder) / "waves.txt", 4)
+        columns = list(zip(*rows))
+        last = decide.read_table(Path(folder) / "registers.txt", captures)[-1][1:]
+        registered = [level_bit(value, 1.0) for value in last]
+        found = Search(folder, code, list(columns[0]), list(columns[1]), list(columns[2]),
+                       list(columns[3]), list(columns[4]), vdd, points, registered)
+    except ValueError as error:
+        raise whole.SimulationError(f"{folder}: {error}")
+    found.cpu = cpu
+    return found
+
+
+def describe(search, decisions):
+    """Return one line of the search's differences and decisions, a late decision marked."""
+    late = search.late(decisions)
+    points = range(LEAD_POINTS, LEAD_POINTS + decisions)
+    return " ".join(f"{search.difference(point) * 1e3:+.4f}:{search.registered[point]}"
+                    f"{'*' if point in late else ''}"
+                    for point in points)

@@ -1,60 +1,91 @@
-"""Decision time at 1 mV overdrive after a full-scale decision of opposite sign."""
+"""Decision time at 1 mV about the trip after a full-scale decision of opposite sign."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import corebench, whole  # noqa: E402
-from tools import decide  # noqa: E402
 
-VREF = 0.6
-FULL_SCALE = 0.4
 OVERDRIVE = 0.001
-LIMIT_NS = 2.0
+LOW, HIGH = 0.2, 1.0
+STEP_NS = 0.1
+
+# each code's points after its trip search: (relative to the trip, volts)
+PATTERNS = {
+    0: [(False, HIGH), (True, -OVERDRIVE)],
+    128: [(False, LOW), (True, OVERDRIVE), (False, HIGH), (True, -OVERDRIVE)],
+    255: [(False, LOW), (True, OVERDRIVE)],
+}
+
+
+def judge(search, code, pattern, trip):
+    """Return (errors, worst small-step delay in ns or None) of one code's pattern."""
+    first = corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)
+    errors = 0
+    worst = None
+    for index, (relative, volts) in enumerate(pattern):
+        point = first + index
+        bit, delay = search.bits[point], search.delays[point]
+        if relative:
+            overdrive = search.difference(point) - trip
+            if abs(abs(overdrive) - OVERDRIVE) > 0.1 * OVERDRIVE:
+                raise whole.SimulationError(f"code {code} point {point}: overdrive "
+                                            f"{overdrive * 1e3:+.4f} mV, not 1 mV")
+            want = 1 if overdrive > 0 else 0
+            label = f"trip {overdrive * 1e3:+.3f} mV"
+        else:
+            want = 1 if volts > search.vref[point] else 0
+            label = f"vin {volts:.3f} V"
+        shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
+        print(f"decision: code {code} point {point} {label} -> {bit} (want {want}), delay {shown}")
+        if bit != want or (relative and delay is None):
+            errors += 1
+        elif relative:
+            worst = delay * 1e9 if worst is None else max(worst, delay * 1e9)
+    return errors, worst
+
+
+def run_code(settings, run_dir, code):
+    return corebench.search_run(settings, run_dir / f"code_{code}", code, PATTERNS[code],
+                                step_ns=STEP_NS)
 
 
 def main():
     settings = whole.environment()
     run_dir = Path(settings["SIGNOFF_DIR"])
-    vdd = float(settings["SIGNOFF_VDD"])
-    trip = corebench.trip_search(settings, run_dir, VREF)
-    print(f"trip_mv = {trip * 1e3:.4f}")
-
-    # alternate full-scale decisions with small ones of the other sign
-    pattern = [-FULL_SCALE, OVERDRIVE, FULL_SCALE, -OVERDRIVE] * 2
-    levels = [trip + level for level in pattern]
-    expected = [1 if level > 0 else 0 for level in pattern]
-    steps = [corebench.LEAD_LEVEL] + levels
-    stop = corebench.START_NS + len(steps) * whole.POINT_NS + 2.0
-    analysis = (f"save v(latch) v(dout)\ntran 20p {stop:.2f}n\n"
-                "wrdata waves.txt v(latch) v(dout)")
-    text = corebench.core_deck("* skimpass decision", settings,
-                               corebench.staircase(steps, VREF), VREF, analysis)
-    _, cpu = whole.run_one(run_dir / "decide", text, None, 1200)
-    rows = decide.read_table(run_dir / "decide" / "waves.txt", 2)
-    times = [row[0] for row in rows]
-    edges = [corebench.latch_edge_ns(point) * 1e-9 for point in range(len(steps))]
-    results = decide.decide(times, [row[1] for row in rows], [row[2] for row in rows],
-                            vdd, edges, 2.4e-9)[1:]
+    codes = sorted(PATTERNS)
+    print(f"decision: trip search and pattern at codes {codes}, {settings['SIGNOFF_CORNER']}, "
+          f"core from its {corebench.core_source(settings)}", flush=True)
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        searches = list(pool.map(lambda code: run_code(settings, run_dir, code), codes))
 
     errors = 0
     worst = 0.0
-    for level, want, (bit, delay) in zip(pattern, expected, results):
-        small = abs(level) < 0.01
-        shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
-        print(f"decision: {level * 1e3:+8.1f} mV -> {bit} (want {want}), delay {shown}")
-        if bit != want:
-            errors += 1
-        elif small:
-            if delay is None:
-                errors += 1
-            else:
-                worst = max(worst, delay * 1e9)
-    if errors:
-        # an unresolved or wrong decision has no delay to report, so report the whole window
-        worst = max(worst, 2.4)
-    print(f"decision: {cpu:.1f} s of CPU")
+    for code, search in zip(codes, searches):
+        decisions = len(corebench.SEARCH_STEPS)
+        trip = search.trip(decisions)
+        print(f"decision: code {code} vin - vref (mV) and decision {corebench.describe(search, decisions)} "
+              f"({search.cpu:.1f} s of CPU)", flush=True)
+        late = search.late(decisions)
+        if late:
+            print(f"decision: code {code} search points {late} settled after the "
+                  f"{corebench.WINDOW_NS} ns window and count as read at the next point")
+        print(f"decision: code {code} trip {trip * 1e3:+.4f} mV against vref "
+              f"{search.vref[corebench.LEAD_POINTS] * 1e3:.3f} mV")
+        code_errors, code_worst = judge(search, code, PATTERNS[code], trip)
+        if code_errors:
+            # an unresolved or wrong decision has no delay, so it counts as the whole window
+            code_worst = corebench.WINDOW_NS
+        shown = "none" if code_worst is None else f"{code_worst:.4f}"
+        print(f"decision: code {code} delay {shown} ns, {code_errors} errors")
+        print(f"trip_{code}_mv = {trip * 1e3:.4f}")
+        errors += code_errors
+        if code_worst is None:
+            raise whole.SimulationError(f"code {code} has no small-step delay")
+        worst = max(worst, code_worst)
+    print(f"decision: {sum(search.cpu for search in searches):.1f} s of CPU in all")
     print(f"delay_ns = {worst:.4f}")
     print(f"errors = {errors}")
     return 0

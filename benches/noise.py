@@ -1,21 +1,24 @@
 """Input-referred noise estimate: .noise of core and reference plus sampled kT/C."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import corebench, whole  # noqa: E402
-from tools import noisesum  # noqa: E402
+from tools import noisesum, spicenet  # noqa: E402
 
 VREF = 0.6
 TRACK_RST2 = {"ph1": 1, "smp": 1, "rst2": 1, "rst3": 1, "ph2": 0, "latch": 0}
 TRACK_RST3 = {"ph1": 1, "smp": 1, "rst2": 0, "rst3": 1, "ph2": 0, "latch": 0}
 DECIDE = {"ph1": 0, "smp": 0, "rst2": 0, "rst3": 0, "ph2": 1, "latch": 0}
 # noise slower than about 1 MHz is common to the stored and the deciding instant, so it cancels
-LOW_HZ = "1meg"
+LOW_HZ = 1e6
+REFERENCE_LOW_HZ = 10.0
+SWEEP = "dec 20"
+HIGH = "100g"
+SCHEMATIC = corebench.ROOT / "build" / "core" / "core.spice"
 
 
 def figures(folder, names):
@@ -36,87 +39,103 @@ def figures(folder, names):
     return found
 
 
-def noise_control(node_p, node_n, low):
-    return (f"noise v({node_p},{node_n}) vsig dec 20 {low} 100g\n"
-            "setplot noise2\nlet total_v2 = onoise_total^2\n"
-            "echo \"onoise_v2 = $&total_v2\"\n")
+def noise_control(node_p, node_n):
+    """Return the analyses of one state: noise at the core's nodes and at vref, and the
+    transfer from vref to the core's nodes, driven by a bench current into vref."""
+    differential = f"v({node_p}) - v({node_n})"
+    return (f"noise v({node_p},{node_n}) vsig {SWEEP} {LOW_HZ:g} {HIGH}\n"
+            "setplot noise2\nlet total_v2 = onoise_total^2\necho \"onoise_v2 = $&total_v2\"\n"
+            "setplot noise1\nwrdata core_noise.txt onoise_spectrum\n"
+            f"noise v(vref) vsig {SWEEP} {REFERENCE_LOW_HZ:g} {HIGH}\n"
+            "setplot noise4\nlet vref_v2 = onoise_total^2\necho \"vref_v2 = $&vref_v2\"\n"
+            "setplot noise3\nwrdata vref_noise.txt onoise_spectrum\n"
+            "alter vsig acmag=0\nalter iinject acmag=1\n"
+            f"ac {SWEEP} {REFERENCE_LOW_HZ:g} {HIGH}\n"
+            f"let transfer = mag({differential}) / mag(v(vref))\n"
+            "wrdata transfer.txt transfer\n")
 
 
-def core_run(settings, folder, state, control, names):
+def core_run(settings, folder, state, node_p, node_n, before="", names=()):
+    """Return the figures of one state, with the reference's share of its output noise."""
+    core = corebench.CORE
     vin = f"vsig vin_src 0 dc {VREF} ac 1"
-    text = corebench.core_deck("* skimpass noise", settings, vin, VREF,
-                               "op\n" + control, extra=test_caps(settings), static=state)
-    whole.run_one(folder, text, None, 600, expect=())
-    return figures(folder, names)
+    extra = ("* bench probe current into vref, for the transfer to the core alone\n"
+             "iinject 0 vref dc 0 ac 0\n" + capacitor_probes())
+    control = "op\n" + before + noise_control(f"{core}.{node_p}", f"{core}.{node_n}")
+    text = corebench.static_deck("* skimpass noise", settings, vin, VREF, state, control, extra)
+    _, cpu = whole.run_one(folder, text, None, 600,
+                           expect=("core_noise.txt", "vref_noise.txt", "transfer.txt"))
+    print(f"noise: {Path(folder).name} took {cpu:.1f} s of CPU", flush=True)
+    found = figures(folder, ["onoise_v2", "vref_v2"] + list(names))
+    found["reference_share_v2"] = reference_share(folder, found["onoise_v2"])
+    return found
 
 
-def test_caps(settings):
-    netlist = Path(settings["SIGNOFF_NETLIST"]).read_text()
-    sample_w, sample_l = noisesum.cap_size(netlist, "scin")
-    oos_w, oos_l = noisesum.cap_size(netlist, "oos")
-    return (f"* test capacitors of the drawn sizes, for their value at this corner\n"
-            f"vcs ncs 0 dc 0 ac 1\nxcs ncs 0 cap_cmim w={sample_w * 1e6:.4g}u l={sample_l * 1e6:.4g}u m=1\n"
-            f"vco nco 0 dc 0 ac 1\nxco nco 0 cap_cmim w={oos_w * 1e6:.4g}u l={oos_l * 1e6:.4g}u m=1\n")
+def reference_share(folder, total_v2):
+    """Return the part of a run's output noise that reaches the core through vref."""
+    try:
+        frequencies, density = noisesum.read_spectrum(Path(folder) / "core_noise.txt")
+        vref_frequencies, vref_density = noisesum.read_spectrum(Path(folder) / "vref_noise.txt")
+        transfer_frequencies, transfer = noisesum.read_spectrum(Path(folder) / "transfer.txt")
+        if len(transfer_frequencies) != len(vref_frequencies):
+            raise ValueError("the transfer and the vref noise are not on the same frequencies")
+        noisesum.same_frequencies(vref_frequencies, transfer_frequencies)
+        picked = noisesum.same_frequencies(frequencies, vref_frequencies, LOW_HZ)
+    except ValueError as error:
+        raise whole.SimulationError(f"{folder}: {error}")
+    integrated = noisesum.band_power(frequencies, density)
+    if abs(integrated - total_v2) > 0.03 * total_v2:
+        raise whole.SimulationError(f"{folder}: the spectrum integrates to {integrated:.4g} V^2, "
+                                    f"ngspice to {total_v2:.4g} V^2")
+    share = noisesum.band_power(frequencies, [vref_density[index] for index in picked],
+                                [transfer[index] for index in picked])
+    if share > total_v2:
+        raise whole.SimulationError(f"{folder}: the reference share exceeds the whole output noise")
+    return share
 
 
-def reference_run(settings, folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = Path(settings["SIGNOFF_HEADER"]).read_text()
-    text = f"""* skimpass reference noise
-{header}
-.include {settings["SIGNOFF_NETLIST"]}
-.include {whole.ROOT}/spice/reference.spice
-vvdd vdd 0 {{vdd}}
-vvddh vddh 0 {{vddh}}
-vvrefh vrefh 0 1.0
-vvrefl vrefl 0 0.2 ac 1
-ibias vdd ibias 10u
-* the bench current source with the capacitance of its pad and line
-cibias ibias 0 1p
-vpwm pwm 0 dc {{vdd}}
-xbias ibias vbn vbp_h vcm vcm2 vcm3 vdd vddh 0 bias
-xref pwm vrefh vrefl vbp_h vref vddh 0 reference
-* two sampling capacitors through their switches load the buffer
-rload1 vref load1 2k noisy=0
-xload1 load1 0 cap_cmim w=9.95u l=9.95u m=1
-.control
-set num_threads=1
-op
-noise v(vref) vvrefl dec 20 10 100g
-setplot noise2
-let total_v2 = onoise_total^2
-echo "onoise_v2 = $&total_v2"
-.endc
-.end
-"""
-    whole.run_one(folder, text, None, 600, expect=())
-    return figures(folder, ["onoise_v2"])
+def capacitor_probes():
+    """Return test capacitors with the units of one plate of the sampler and of a storage pair."""
+    try:
+        text = SCHEMATIC.read_text()
+        sampling = noisesum.matched_plates(spicenet.plate_units(text, "scin"), "scin")
+        storage = noisesum.matched_plates(spicenet.plate_units(text, "oos"), "oos")
+    except (OSError, ValueError) as error:
+        raise whole.SimulationError(f"capacitor units from {SCHEMATIC}: {error} (run make netlist)")
+    lines = ["* test capacitors with the schematic's units, for their value at this corner",
+             "vcs ncs 0 dc 0 ac 1", "vco nco 0 dc 0 ac 1"]
+    for name, node, units in (("cs", "ncs", sampling), ("co", "nco", storage)):
+        for index, (width, length, multiple) in enumerate(units):
+            lines.append(f"x{name}{index} {node} 0 cap_cmim w={width * 1e6:.4g}u l={length * 1e6:.4g}u "
+                         f"m={multiple:g}")
+    return "\n".join(lines) + "\n"
 
 
 def main():
     settings = whole.environment()
     run_dir = Path(settings["SIGNOFF_DIR"])
     kelvin = float(settings["SIGNOFF_TEMP"]) + 273.15
+    core = corebench.CORE
 
-    # gains, alpha and capacitor values in ph2
+    # gains, alpha and capacitor values in ph2, taken before the probe current is switched on
+    names = ("alpha", "g_a2", "g_a3", "beta1", "beta2", "cs", "coos")
     gains = ("ac lin 1 1meg 1meg\n"
-             "let alpha = mag(v(xcore.topn))\n"
-             "let g_a2 = mag(v(xcore.a2p) - v(xcore.a2n))\n"
-             "let g_a3 = mag(v(xcore.a3p) - v(xcore.a3n))\n"
-             "let beta1 = g_a2 / mag(v(xcore.o1p) - v(xcore.o1n))\n"
-             "let beta2 = g_a3 / mag(v(xcore.o2p) - v(xcore.o2n))\n"
+             f"let alpha = mag(v({core}.topn))\n"
+             f"let g_a2 = mag(v({core}.a2p) - v({core}.a2n))\n"
+             f"let g_a3 = mag(v({core}.a3p) - v({core}.a3n))\n"
+             f"let beta1 = g_a2 / mag(v({core}.o1p) - v({core}.o1n))\n"
+             f"let beta2 = g_a3 / mag(v({core}.o2p) - v({core}.o2n))\n"
              "let cs = mag(i(vcs)) / (2 * pi * 1e6)\n"
              "let coos = mag(i(vco)) / (2 * pi * 1e6)\n"
-             + "".join(f"echo \"{name} = $&{name}\"\n"
-                       for name in ("alpha", "g_a2", "g_a3", "beta1", "beta2", "cs", "coos")))
-    decide = core_run(settings, run_dir / "decide", DECIDE,
-                      gains + noise_control("xcore.a3p", "xcore.a3n", LOW_HZ),
-                      ["alpha", "g_a2", "g_a3", "beta1", "beta2", "cs", "coos", "onoise_v2"])
-    track2 = core_run(settings, run_dir / "track_rst2", TRACK_RST2,
-                      noise_control("xcore.o1p", "xcore.o1n", LOW_HZ), ["onoise_v2"])
-    track3 = core_run(settings, run_dir / "track_rst3", TRACK_RST3,
-                      noise_control("xcore.o2p", "xcore.o2n", LOW_HZ), ["onoise_v2"])
-    reference = reference_run(settings, run_dir / "reference")
+             + "".join(f"echo \"{name} = $&{name}\"\n" for name in names))
+    decide = core_run(settings, run_dir / "decide", DECIDE, "a3p", "a3n", gains, names)
+    track2 = core_run(settings, run_dir / "track_rst2", TRACK_RST2, "o1p", "o1n")
+    track3 = core_run(settings, run_dir / "track_rst3", TRACK_RST3, "o2p", "o2n")
+
+    # the reference is counted once, at vref in ph2, so its share reaching the core nodes is taken out
+    for label, run in (("decide a3", decide), ("track o1", track2), ("track o2", track3)):
+        print(f"noise: {label} output {run['onoise_v2']:.4g} V^2, of which {run['reference_share_v2']:.4g} "
+              f"V^2 comes through vref and is left to the reference term")
 
     # vin reaches the preamplifier through both plates in a decision (sampled on P, live on N)
     # but through the N plate alone in this .ac, so the signal gain is twice the one measured
@@ -124,9 +143,14 @@ def main():
     gain_a3 = 2 * decide["g_a3"]
     values = noisesum.terms(kelvin, decide["alpha"], decide["cs"], gain_a2, gain_a3,
                             decide["beta1"], decide["beta2"], decide["coos"],
-                            track2["onoise_v2"], track3["onoise_v2"], decide["onoise_v2"],
-                            reference["onoise_v2"])
-    print(f"noise: estimate from .noise and kT/C at {settings['SIGNOFF_CORNER']}, {kelvin:.1f} K")
+                            track2["onoise_v2"] - track2["reference_share_v2"],
+                            track3["onoise_v2"] - track3["reference_share_v2"],
+                            decide["onoise_v2"] - decide["reference_share_v2"],
+                            decide["vref_v2"])
+    print(f"noise: estimate from .noise and kT/C at {settings['SIGNOFF_CORNER']}, {kelvin:.1f} K, "
+          f"core from its {corebench.core_source(settings)}")
+    print(f"noise: sampling {decide['cs'] * 1e15:.2f} fF and storage {decide['coos'] * 1e15:.2f} fF "
+          f"a plate at this corner")
     print(f"alpha = {decide['alpha']:.4f}")
     print(f"gain_latch = {gain_a3:.3f}")
     for name, value in values.items():

@@ -95,20 +95,37 @@ def read_vref(folder):
     return times, values
 
 
-def kick_residuals(times, values, points):
-    """Return the largest vref error (V) at the smp edge and at the latch edge.
+def instants(times, values, point):
+    """Return vref of a point at its quiet tick 13, just after its smp edge and just after its latch edge.
 
-    Each error is taken against vref at tick 13 of the same point, the quietest
-    instant: twelve ticks after the ph1 kick and before the ph1-fall and ph2 kicks.
+    Tick 13 is twelve ticks after the ph1 kick and before the ph1-fall and ph2 kicks.
     """
+    quiet = decide.value_at(times, values, whole.point_start_ns(point) + 13 * whole.TICK_NS)
+    at_smp = decide.value_at(times, values, whole.smp_edge_ns(point) + 0.5)
+    at_latch = decide.value_at(times, values, whole.point_start_ns(point) + 19 * whole.TICK_NS + 0.2)
+    return quiet, at_smp, at_latch
+
+
+def kick_residuals(times, values, points):
+    """Return the largest vref error (V) at the smp edge and at the latch edge, each
+    against vref at the quiet tick of the same point."""
     worst_smp = 0.0
     worst_latch = 0.0
     for point in range(points):
-        before = decide.value_at(times, values, whole.point_start_ns(point) + 13 * whole.TICK_NS)
-        at_smp = decide.value_at(times, values, whole.smp_edge_ns(point) + 0.5)
-        at_latch = decide.value_at(times, values, whole.point_start_ns(point) + 19 * whole.TICK_NS + 0.2)
-        worst_smp = max(worst_smp, abs(at_smp - before))
-        worst_latch = max(worst_latch, abs(at_latch - before))
+        quiet, at_smp, at_latch = instants(times, values, point)
+        worst_smp = max(worst_smp, abs(at_smp - quiet))
+        worst_latch = max(worst_latch, abs(at_latch - quiet))
+    return worst_smp, worst_latch
+
+
+def level_errors(times, values, points, level):
+    """Return the largest vref error (V) against the code level at the smp edge and at the latch edge."""
+    worst_smp = 0.0
+    worst_latch = 0.0
+    for point in range(points):
+        _, at_smp, at_latch = instants(times, values, point)
+        worst_smp = max(worst_smp, abs(at_smp - level))
+        worst_latch = max(worst_latch, abs(at_latch - level))
     return worst_smp, worst_latch
 
 
@@ -152,7 +169,8 @@ def main():
     # stored bits against the ideal comparison at the measured aperture
     total = 0
     worst_drift = 0.0
-    worst_distance = 0.0
+    worst_smp = 0.0
+    worst_latch = 0.0
     worst_kick = 0.0
     shift = 2 * math.pi * FREQUENCY * (delay - NOMINAL_APERTURE_NS) * 1e-9
     ideal = proofcheck.sine_points(SINE_POINTS, 0.6, AMPLITUDE, shift)
@@ -169,18 +187,20 @@ def main():
               f"counted {counted} wrong {wrong}")
         times, values = read_vref(folder)
         means = point_means(times, values, SINE_POINTS)
-        distance = max(abs(mean - level) for mean in means)
         drift = means[-1] - means[0]
-        print(f"proof: code {code} vref point means within {distance * 1e3:.3f} mV of the level, "
-              f"drift {drift * 1e3:+.3f} mV over the pass")
-        worst_distance = max(worst_distance, distance)
+        error_smp, error_latch = level_errors(times, values, SINE_POINTS, level)
+        print(f"proof: code {code} vref within {error_smp * 1e3:.3f} mV of the level at the smp edges "
+              f"and {error_latch * 1e3:.3f} mV at the latch edges, drift {drift * 1e3:+.3f} mV over the pass")
+        worst_smp = max(worst_smp, error_smp)
+        worst_latch = max(worst_latch, error_latch)
         kick_smp, kick_latch = kick_residuals(times, values, SINE_POINTS)
         print(f"proof: code {code} kick residual {kick_smp * 1e3:.3f} mV at smp, "
               f"{kick_latch * 1e3:.3f} mV at the latch edge")
         worst_kick = max(worst_kick, kick_smp, kick_latch)
         worst_drift = max(worst_drift, abs(drift))
         total += errors
-    print(f"vref_error_mv = {worst_distance * 1e3:.4f}")
+    print(f"vref_error_smp_mv = {worst_smp * 1e3:.4f}")
+    print(f"vref_error_latch_mv = {worst_latch * 1e3:.4f}")
     print(f"vref_drift_mv = {worst_drift * 1e3:.4f}")
     print(f"kick_mv = {worst_kick * 1e3:.4f}")
     print(f"bit_errors = {total}")

@@ -7,12 +7,19 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tools import spicenet
+
 ROOT = Path(__file__).resolve().parent.parent
 TICK_NS = 2.5
 POINT_NS = 50.0
 RESET_RELEASE_NS = 3.75
 # first clock edge after the reset release: tick 0 of point 0 starts here
 FIRST_EDGE_NS = 5.0
+
+# cells below the skimpass level that a core-only netlist leaves out
+LEAF_CELLS = ["bias", "lshv", "refinv", "reffilt", "refbuf"]
+UPPER_LEVELS = {"reference": ROOT / "spice" / "reference.spice",
+                "skimpass": ROOT / "spice" / "skimpass.spice"}
 
 
 class SimulationError(RuntimeError):
@@ -29,6 +36,26 @@ def environment():
     settings = {name: os.environ[name] for name in names}
     settings["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
     return settings
+
+
+def netlist_includes(settings):
+    """Return the .include lines: the sign-off netlist, then whatever it lacks.
+
+    The sign-off netlist must define core. Nothing else that is included may,
+    because ngspice would silently simulate the first definition.
+    """
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    names = spicenet.defined_names(netlist)
+    if "core" not in names:
+        raise SimulationError(f"{netlist} defines no subcircuit core")
+    files = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in LEAF_CELLS if cell not in names]
+    files += [path for name, path in UPPER_LEVELS.items() if name not in names]
+    for path in files:
+        if not path.exists():
+            raise SimulationError(f"{path} is missing (run make netlist)")
+        if "core" in spicenet.defined_names(path):
+            raise SimulationError(f"{path} defines core, which would hide the netlist's own")
+    return "\n".join(f".include {path}" for path in [netlist] + files)
 
 
 def smp_edge_ns(point):
@@ -84,10 +111,8 @@ def deck(title, settings, vin_source, cfg_points, stop_ns, preset_code, saves, e
     save_line = " ".join(saves)
     return f"""{title}
 {header}
-.include {settings["SIGNOFF_NETLIST"]}
+{netlist_includes(settings)}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include {ROOT}/spice/reference.spice
-.include {ROOT}/spice/skimpass.spice
 
 * supplies, bench rails and bench current
 vvdd vdd 0 {{vdd}}

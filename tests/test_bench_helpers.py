@@ -1,48 +1,203 @@
 """Stimulus and parsing helpers of the comparator benches."""
 
 import re
+from pathlib import Path
 
 import pytest
 
 from benches import corebench, overdrive, whole
 from benches.noise import figures
+from tools import spicenet
 
-NETLIST = """.subckt scin vin vref topp topn ph1 ph2 smp vcm vss
-XM1 vin ph1 botp vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
-XM5 topp smp vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-.ends
-.subckt oos inp inn outp outn rst vcmx vdd vss
-XM1 outp rst vcmx vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-.ends
-.subckt preamp inp inn outp outn vbn vdd vss
-XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.2u ng=2 m=1
-.ends
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+FLAT = (CASES / "core_flat.spice").read_text()
+SCHEMATIC = (CASES / "core_schematic.spice").read_text()
 
 
-def pwl(text):
-    body = re.search(r"pwl\((.*)\)", text).group(1).split()
+def pwl(text, name):
+    body = re.search(rf"^{name} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
     values = [float(token.rstrip("n")) for token in body]
     return list(zip(values[0::2], values[1::2]))
 
 
-def test_staircase_holds_each_level_through_its_sampling_edge():
-    print("corebench: staircase levels at each smp edge")
-    levels = [-0.004, 0.001, 0.0025]
-    points = pwl(corebench.staircase(levels, 0.6))
-    for point, level in enumerate(levels):
-        edge = corebench.smp_edge_ns(point)
-        latch = corebench.latch_edge_ns(point)
-        held = [v for t, v in points if t <= latch]
-        assert held[-1] == pytest.approx(0.6 + level)
-        assert max(t for t, _ in points if t <= latch) < edge
+def value_at(rows, moment):
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return rows[-1][1]
 
 
-def test_switches_found_with_their_gates():
-    found = overdrive.switches(NETLIST)
-    assert found == [("scin", "xm1", "ph1"), ("scin", "xm5", "smp"), ("oos", "xm1", "rst")]
+def test_search_reads_each_decision_before_the_next_track():
+    print("corebench: search captures fall between the latch edge and the next ph1 rise")
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 6, 8, 1.2)
+    for k in range(1, 7):
+        rows = pwl(text, f"vsearch_clk{k}")
+        moment = next(t for t, v in rows if v > 0.5)
+        point = corebench.LEAD_POINTS + k
+        assert corebench.latch_edge_ns(point - 1) + 2.5 < moment < corebench.point_ns(point, 1)
+    # one flip-flop pair and one term per capture, with the step of that capture
+    assert len(re.findall(r"^asearch_q\d+ dout_d", text, re.MULTILINE)) == 6
+    assert "0.002*(v(search_a1) - 2*v(search_q1))" in text
+    assert "0.0000625*(v(search_a6)" in text.replace("6.25e-05", "0.0000625")
+    assert "search_a7" not in text
+
+
+def test_vref_is_held_at_each_quiet_tick():
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 6, 8, 1.2)
+    gate = pwl(text, "vsearch_gate")
+    for point in range(8):
+        quiet = corebench.point_ns(point, corebench.QUIET_TICK)
+        assert value_at(gate, quiet - 0.5) == pytest.approx(1.0)
+        assert value_at(gate, quiet + 0.2) == pytest.approx(0.0)
+        # open through the smp edge and the decision
+        assert value_at(gate, corebench.smp_edge_ns(point)) == pytest.approx(0.0)
+        assert value_at(gate, corebench.latch_edge_ns(point)) == pytest.approx(0.0)
+
+
+def test_pattern_follows_the_search():
+    after = [(False, 1.0), (True, -0.001)]
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 7, 10, 1.2, after)
+    weight = pwl(text, "vsearch_weight")
+    pattern = pwl(text, "vsearch_pattern")
+    first = corebench.LEAD_POINTS + 7
+    middle = [corebench.point_ns(first + index, corebench.QUIET_TICK) for index in range(2)]
+    assert [value_at(weight, moment) for moment in middle] == pytest.approx([0.0, 1.0])
+    assert [value_at(pattern, moment) for moment in middle] == pytest.approx([1.0, -0.001])
+    assert value_at(weight, corebench.point_ns(first - 1, 13)) == pytest.approx(1.0)
+    assert value_at(pattern, corebench.point_ns(first - 1, 13)) == pytest.approx(0.0)
     with pytest.raises(ValueError):
-        overdrive.switches(".subckt preamp a b\n.ends\n")
+        corebench.search_lines(corebench.SEARCH_STEPS, 8, 10, 1.2)
+
+
+def synthetic_run(trip, vref, points, vdd=1.2, kick=0.0, slow=()):
+    """Return waveforms of an ideal search: latch pulses, dout, vref and vin on a 0.1 ns grid,
+    with one more point, as a run stops after the last read."""
+    times, latch, dout, vref_wave, vin_wave = [], [], [], [], []
+    level, bit = 0.0, 0
+    decisions = []
+    steps = corebench.SEARCH_STEPS
+    new_bit = 0
+    for point in range(points + 1):
+        index = point - corebench.LEAD_POINTS
+        # a slow decision settles at the next point's start, after the window and before the read
+        bit = new_bit
+        new_bit = 1 if corebench.SEARCH_GUESS + level > trip else 0
+        if 0 <= index < len(steps):
+            decisions.append(new_bit)
+        for tenth in range(500):
+            moment = corebench.point_ns(point) + tenth * 0.1
+            tick = tenth * 0.1 / whole.TICK_NS
+            times.append(moment * 1e-9)
+            latch.append(vdd if tick >= 19 else 0.0)
+            if tick >= 19.2 and point not in slow:
+                bit = new_bit
+            dout.append(vdd * bit)
+            vref_now = vref + (kick if tick >= 16 else 0.0)
+            vref_wave.append(vref_now)
+            vin_wave.append(vref + corebench.SEARCH_GUESS + level)
+        if 0 <= index < len(steps) - 1:
+            level -= steps[index] if new_bit else -steps[index]
+    return times, latch, dout, vref_wave, vin_wave, decisions
+
+
+@pytest.mark.parametrize("trip", [0.00113, -0.0007])
+def test_search_measures_the_trip_against_quiet_vref(trip):
+    print(f"corebench: trip {trip * 1e3:+.2f} mV recovered past a 2 mV kick after the quiet tick")
+    points = corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)
+    times, latch, dout, vref, vin, registered = synthetic_run(trip, 0.598, points, kick=0.002)
+    search = corebench.Search("synthetic", 128, times, latch, dout, vref, vin, 1.2, points, registered)
+    assert search.vref[1] == pytest.approx(0.598)
+    assert search.trip(len(corebench.SEARCH_STEPS)) == pytest.approx(trip, abs=0.00004)
+
+
+def test_late_decision_counts_as_read_and_is_listed():
+    points = corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)
+    times, latch, dout, vref, vin, registered = synthetic_run(0.00113, 0.6, points, slow=(2,))
+    search = corebench.Search("synthetic", 128, times, latch, dout, vref, vin, 1.2, points, registered)
+    assert search.late(len(corebench.SEARCH_STEPS)) == [2]
+    assert search.trip(len(corebench.SEARCH_STEPS)) == pytest.approx(0.00113, abs=0.00004)
+    assert corebench.level_bit(0.6, 1.2) is None
+
+
+def test_search_with_a_misread_decision_fails():
+    points = corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)
+    times, latch, dout, vref, vin, registered = synthetic_run(0.0011, 0.6, points)
+    # move the input of point 3 as if the search source had read the other decision
+    start, stop = corebench.point_ns(3) * 1e-9, corebench.point_ns(4) * 1e-9
+    moved = [value + 0.004 if start <= moment < stop else value for moment, value in zip(times, vin)]
+    search = corebench.Search("synthetic", 128, times, latch, dout, vref, moved, 1.2, points, registered)
+    with pytest.raises(whole.SimulationError, match="decision"):
+        search.trip(len(corebench.SEARCH_STEPS))
+    # a register that disagrees with a settled dout, or one that is missing, fails too
+    flipped = list(registered)
+    flipped[3] = 1 - flipped[3]
+    search = corebench.Search("synthetic", 128, times, latch, dout, vref, vin, 1.2, points, flipped)
+    with pytest.raises(whole.SimulationError, match="dout held"):
+        search.trip(len(corebench.SEARCH_STEPS))
+    search = corebench.Search("synthetic", 128, times, latch, dout, vref, vin, 1.2, points,
+                              registered[:-1] + [None])
+    with pytest.raises(whole.SimulationError, match="registered no decision"):
+        search.trip(len(corebench.SEARCH_STEPS))
+
+
+def write_netlist(path, names):
+    path.write_text("".join(f".subckt {name} a b\n.ends\n" for name in names))
+    return {"SIGNOFF_NETLIST": str(path)}
+
+
+def test_core_only_netlist_gets_the_other_cells(tmp_path, monkeypatch):
+    print("whole: a netlist of the core alone gets the leaf cells and upper levels")
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    for name in whole.LEAF_CELLS:
+        (cells / f"{name}.spice").write_text(f".subckt {name} a\n.ends\n")
+    monkeypatch.setattr(whole, "ROOT", tmp_path)
+    lines = whole.netlist_includes(write_netlist(tmp_path / "core.spice", ["core"])).splitlines()
+    assert lines[0] == f".include {tmp_path / 'core.spice'}"
+    assert len(lines) == 1 + len(whole.LEAF_CELLS) + len(whole.UPPER_LEVELS)
+    every = whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
+    assert len(every.splitlines()) == 1 + len(whole.UPPER_LEVELS)
+
+
+def test_netlist_without_core_or_with_a_second_core_fails(tmp_path, monkeypatch):
+    with pytest.raises(whole.SimulationError, match="defines no subcircuit core"):
+        whole.netlist_includes(write_netlist(tmp_path / "bias.spice", ["bias"]))
+    second = tmp_path / "upper.spice"
+    second.write_text(".subckt core a\n.ends\n.subckt skimpass a\n.ends\n")
+    monkeypatch.setattr(whole, "UPPER_LEVELS", {"skimpass": second})
+    with pytest.raises(whole.SimulationError, match="hide"):
+        whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
+    monkeypatch.setattr(whole, "UPPER_LEVELS", {"skimpass": tmp_path / "absent.spice"})
+    with pytest.raises(whole.SimulationError, match="missing"):
+        whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
+
+
+def test_real_upper_levels_define_no_core():
+    for name, path in whole.UPPER_LEVELS.items():
+        assert spicenet.defined_names(path) == {name}
+
+
+def test_switches_found_in_the_schematic():
+    found = overdrive.switches(SCHEMATIC, SCHEMATIC)
+    assert found == [("xscin.xm1", "ph1"), ("xscin.xm3", "ph2"), ("xscin.xm5", "smp"),
+                     ("xoos1.xm1", "rst2"), ("xoos2.xm1", "rst3")]
+
+
+def test_switches_found_in_a_flat_extraction():
+    print("overdrive: every finger of a flat core, gates on ports or renamed inner nets")
+    found = overdrive.switches(FLAT, SCHEMATIC)
+    assert found == [("x0", "ph1"), ("x1", "ph1"), ("x2", "ph2"), ("x3", "smp"),
+                     ("x4", "rst2"), ("x5", "rst3")]
+
+
+def test_switch_with_an_unknown_gate_or_no_switch_fails():
+    bad = FLAT.replace("X3 vcm smp topp", "X3 vcm xpre1_tail topp")
+    with pytest.raises(ValueError, match="no switch phase"):
+        overdrive.switches(bad, SCHEMATIC)
+    with pytest.raises(ValueError, match="no sg13_hv_nmos"):
+        overdrive.switches(".subckt core a b\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n", SCHEMATIC)
+    with pytest.raises(ValueError, match="no subcircuit core"):
+        overdrive.switches(".subckt preamp a b\n.ends\n", SCHEMATIC)
 
 
 def test_figures_missing_or_garbled_fail(tmp_path):
@@ -54,3 +209,12 @@ def test_figures_missing_or_garbled_fail(tmp_path):
         figures(tmp_path, ["gamma"])
     with pytest.raises(whole.SimulationError):
         figures(tmp_path, ["beta"])
+
+
+def test_core_source_tells_schematic_from_extraction(tmp_path):
+    for name, text, want in (("flat", FLAT, "extracted layout"), ("tree", SCHEMATIC, "schematic")):
+        (tmp_path / f"{name}.spice").write_text(text)
+        assert corebench.core_source({"SIGNOFF_NETLIST": str(tmp_path / f"{name}.spice")}) == want
+    (tmp_path / "none.spice").write_text(".subckt bias a\n.ends\n")
+    with pytest.raises(whole.SimulationError):
+        corebench.core_source({"SIGNOFF_NETLIST": str(tmp_path / "none.spice")})

@@ -72,3 +72,21 @@ def test_point_means_and_drift():
     assert means[3] - means[0] == pytest.approx(0.003, abs=1e-6)
     with pytest.raises(whole.SimulationError):
         proof.point_means(times[:100], values[:100], 4)
+
+
+def test_level_errors_at_the_comparator_instants():
+    print("proof: vref against the code level at the smp and latch edges")
+    times = [k * 0.1 for k in range(0, 10000)]
+    values = []
+    for t in times:
+        phase = (t - whole.FIRST_EDGE_NS) % whole.POINT_NS
+        # 0.3 mV below the level when quiet, a 1.5 mV kick from tick 16 on
+        kick = 0.0015 if phase > 16 * whole.TICK_NS else 0.0
+        values.append(0.6 - 0.0003 + kick)
+    smp, latch = proof.level_errors(times, values, 4, 0.6)
+    assert smp == pytest.approx(0.0003, abs=1e-7)
+    assert latch == pytest.approx(0.0012, abs=1e-7)
+    # the kick residual is the same kick, taken against the quiet tick instead
+    assert proof.kick_residuals(times, values, 4)[1] == pytest.approx(0.0015, abs=1e-7)
+    with pytest.raises(ValueError):
+        proof.level_errors(times[:100], values[:100], 4, 0.6)
