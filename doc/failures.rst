@@ -129,3 +129,26 @@ repeated by CI.
        plate now carries about 15 fF (3.7 fF between them), la to lb 0.9 fF
        and o1p to o1n 3.3 fF. About 5.7 fF a side is the array itself
        (neighbouring plates and dummies at a 7.5 um pitch).
+   * - comparator benches
+     - The trip found by the successive approximation scattered by up to
+       0.19 mV between identical runs. The node that holds vref for the
+       search had no DC path, so the operating point fell back to gmin
+       stepping and could land in another state.
+     - The hold node has a 1 nS floor. Runs at reltol 1e-3 and 1e-4 then
+       agree within 0.3 uV.
+   * - comparator benches
+     - With vref held once at the start of the search, its drift of about
+       -0.24 mV over 400 ns after the preset (ss_cold) widened the search
+       bracket to 0.3 mV.
+     - vref is held again at the quiet tick of every point, and the search
+       runs in vin - vref.
+   * - comparator benches
+     - An ideal ``sw`` switch in the vref hold stopped the run on "timestep
+       too small" when it opened.
+     - A current-mode B-source copies vref in its window.
+   * - comparator benches
+     - On the extracted core, decisions near the trip can settle after the
+       2.4 ns window, so the bit read after the window could differ from the
+       one that moved vin.
+     - The search takes each decision as its bench flip-flop registered it
+       (the one that moved vin) and lists the late points.
