@@ -103,6 +103,13 @@ proc device {name generator xleft yc args} {
     }
     load core
     set xc [expr {$xleft - $llx}]
+
+    # With ::anchor set, xleft is the centre of the first drain strip instead
+    if {[info exists ::anchor]} {
+        foreach {label lx ly} $labels {
+            if {$label eq "D" || $label eq "D0"} {set xc [expr {$xleft - $lx}]}
+        }
+    }
     select cell $name
     move to [snap [expr {$xc + $llx}]]um [snap [expr {$yc + $lly}]]um
     select clear
@@ -264,7 +271,6 @@ proc pin_label {name layer x y index} {
 # Every block but the sampler sits on the rail at y = 0
 set rail_y 0.0
 set vdd_y 28.1
-set pitch_track 0.5
 
 # Sampling capacitor array: units on a 7.5 um pitch, four rows by six columns, a ring of dummies
 set unit_w 4.95
@@ -445,11 +451,11 @@ proc draw_scin {} {
 # Preamplifier: pair row with dummies, tail, four load segments
 proc draw_preamp {prefix x0 order inp inn out_p out_n} {
     set y0 $::rail_y
-    # the tail runs between the outputs below, vdd between them above
+    # the tail runs between the outputs below, vdd between them above, with 0.5 um gaps
     track ${prefix}vss [expr {$y0 + 1.2}]
-    track $out_n [expr {$y0 + 1.7}]
-    track ${prefix}tail [expr {$y0 + 2.2}]
-    track $out_p [expr {$y0 + 2.7}]
+    track $out_n [expr {$y0 + 1.95}]
+    track ${prefix}tail [expr {$y0 + 2.7}]
+    track $out_p [expr {$y0 + 3.45}]
     track vbn [expr {$y0 + 12.2}]
     track ${prefix}mid1 [expr {$y0 + 12.7}]
     track ${prefix}mid2 [expr {$y0 + 13.2}]
@@ -514,9 +520,9 @@ proc draw_preamp {prefix x0 order inp inn out_p out_n} {
         incr column
     }
 
-    # outputs from the pair channel to the loads
-    set ::spine_n($prefix) [expr {$right + 0.55}]
-    set ::spine_p($prefix) [expr {$right + 1.55}]
+    # outputs rise over the tail device's left edge, so that neither track passes under it
+    set ::spine_n($prefix) [expr {$tail_x - 1.0}]
+    set ::spine_p($prefix) [expr {$tail_x + 1.0}]
     spine $::spine_n($prefix) $out_n ${out_n}_top
     spine $::spine_p($prefix) $out_p ${out_p}_top
     return [expr {$right + 2.05}]
@@ -569,33 +575,106 @@ proc draw_oos {prefix x0 in_p in_n out_p out_n rst vcmx} {
     return [expr {$cx2 + 6.35}]
 }
 
-# StrongARM latch with SR output: one row, nmos then pmos
+# Via stack from a strip's metal2 up to metal4, at the strip's centre
+proc strip_stack {device terminal} {
+    set x [lindex $::pin($device,$terminal) 0]
+    set y $::pin($device,yc)
+    via 2 $x $y
+    # extend metal2 away from the gate for the minimum area of short strips
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y - 0.6 * $::pin($device,side)}]
+    pad metal3 $x $y {0.3 0.5}
+    via 3 $x $y
+    return [list $x $y]
+}
+
+# Metal4 riser at x between two heights
+proc riser {x y1 y2} {
+    vwire metal4 $x [expr {min($y1, $y2) - 0.15}] [expr {max($y1, $y2) + 0.15}] 0.2
+}
+
+# Tie a riser to a track with via3
+proc hook {name x} {
+    via 3 $x $::track($name)
+    reach $name $x
+}
+
+# Join the gate of an nmos (contact on top) to the pmos above it (contact below), and to a track
+proc gate_link {lower upper name} {
+    lassign $::pin($lower,G) x ylow
+    lassign $::pin($upper,G) xup yup
+    if {abs($x - $xup) > 0.001} {error "gates of $lower and $upper not aligned"}
+    set y1 [expr {$ylow + 0.35}]
+    set y2 [expr {$yup - 0.35}]
+    via 1 $x $y1
+    via 1 $x $y2
+    vwire metal2 $x $y1 $y2 0.2
+    via 2 $x $::track($name)
+    reach $name $x
+}
+
+# Join a strip of an nmos to the strip of the pmos above it on metal4, with hooks on tracks
+proc strip_link {lower lterm upper uterm args} {
+    lassign [strip_stack $lower $lterm] x y1
+    lassign [strip_stack $upper $uterm] xup y2
+    if {abs($x - $xup) > 0.001} {error "strips of $lower and $upper not aligned"}
+    riser $x $y1 $y2
+    foreach name $args {hook $name $x}
+}
+
+# Drop a pmos strip on metal4 to tracks below
+proc strip_drop {device terminal args} {
+    lassign [strip_stack $device $terminal] x y
+    set ys {}
+    foreach name $args {
+        hook $name $x
+        lappend ys $::track($name)
+    }
+    riser $x $y [tcl::mathfunc::min {*}$ys]
+}
+
+# StrongARM latch with SR output: nmos row below, pmos row above, each pmos over the nmos
+# that shares its gate. Sources and drains drop to the channel below the nmos row and rise
+# to the channel above the pmos row; gates meet in the channel between them. The
+# regeneration nodes and the SR inputs stay inside the pmos and nmos rows on metal4 risers.
 proc draw_strongarm {x0} {
-    set y0 $::rail_y
-    # la and lb run on either side of a vss shield, each beside its own set-reset input
-    set names {vss tail xa xb qi qib q qb pa pb sa la shield lb sb vddl}
-    set k 0
-    foreach name $names {
-        track sa_$name [expr {$y0 + 1.2 + $::pitch_track * $k}]
-        incr k
-    }
-    track sa_clk [expr {$y0 + 12.2}]
-    set k 0
-    foreach name {qi qib sa la gshield lb sb} {
-        track sa_g$name [expr {$y0 + 12.7 + 0.5 * $k}]
-        incr k
-    }
+    set ::anchor 1
+    set nmos_top 10.8
+    set pmos_bottom 15.6
+    set pitch 1.21
 
-    set body_y [expr {$y0 + 9.8}]
-    set x [expr {$x0 + 0.5}]
+    # channel below the nmos rows, vss kept 1 um from xb so that xa and xb see the same load
+    track sa_xa 8.2
+    track sa_qib1 8.2
+    track sa_qi1 8.2
+    track sa_tail 7.7
+    track sa_xb 7.2
+    track sa_vss 6.2
 
-    # input pair units interdigitated between dummies, w 2 each
+    # gate channel: la and lb each between the clock and an empty track, sa kept 1 um from lb
+    track sa_sb 12.2
+    track sa_q 12.2
+    track sa_la 12.7
+    track sa_qi 12.7
+    track sa_clk 13.2
+    track sa_lb 13.7
+    track sa_qib 13.7
+    track sa_sa 14.7
+
+    # channel above the pmos row
+    track sa_vddl 18.4
+    track sa_pa 18.9
+    track sa_pb 18.9
+
+    # input pair units interdigitated between dummies, w 2 each, then the tail
+    set x [expr {$x0 + 1.0}]
     set count(A) 0
     set count(B) 0
     set count(D) 0
     foreach unit {D A B A B D} {
         set name SA_M$unit[incr count($unit)]
-        set x [expr {[mos $name sg13_lv_nmos $x $body_y 2 0.15 1] + 0.4}]
+        set unit_x($name) $x
+        mos $name sg13_lv_nmos $x [expr {$nmos_top - 1.0}] 2 0.15 1
+        set x [expr {[lindex $::pin($name,S) 0] + 0.7}]
         switch $unit {
             D {
                 tie_dummy $name
@@ -614,82 +693,119 @@ proc draw_strongarm {x0} {
             }
         }
     }
+    # the tail takes the shared middle strip, as the schematic's drain area assumes
+    mos SA_M0 sg13_lv_nmos $x [expr {$nmos_top - 1.0}] 2 0.13 2
+    sd SA_M0 D sa_vss
+    sd SA_M0 S sa_tail
+    gd SA_M0 sa_clk
+    set core [expr {[lindex $::pin(SA_M0,D) end] + 0.7}]
 
-    # nmos: name w nf drain gate source
-    set nmos {
-        M0  2   2 tail clk vss
-        M3  2   1 la  glb xa
-        M4  2   1 lb  gla xb
-        M12 0.5 1 sa  gla vss
-        M14 0.5 1 sb  glb vss
-        M17 0.5 1 qi  gsb vss
-        M18 0.5 1 qi  gqib vss
-        M21 0.5 1 qib gsa vss
-        M22 0.5 1 qib gqi vss
-        M24 1   1 q   gqib vss
-        M26 1   1 qb  gqi vss
+    # xa and xb precharge over the input pair
+    foreach {name above} {M9 SA_MA1 M10 SA_MB2} {
+        mos SA_$name sg13_lv_pmos $unit_x($above) [expr {$pmos_bottom + 0.5}] 1 0.13 1 bottom
+        gd SA_$name sa_clk
     }
-    foreach {name w nf drain gate source} $nmos {
-        set yc [expr {$body_y - 1.0 + $w / 2.0}]
-        set x [expr {[mos SA_$name sg13_lv_nmos $x $yc $w 0.13 $nf] + 0.4}]
-        sd SA_$name D sa_$drain
-        sd SA_$name S sa_$source
-        gd SA_$name sa_$gate
-    }
+    sd SA_M9 D sa_vddl
+    strip_drop SA_M9 S sa_xa
+    strip_drop SA_M10 D sa_xb
+    sd SA_M10 S sa_vddl
 
-    # pmos region in its own nwell
-    set x [expr {$x + 1.6}]
-    set well_x1 [expr {$x - 1.2}]
-    set pmos {
-        M9  1 xa  clk vdd
-        M10 1 xb  clk vdd
-        M7  1 la  clk vdd
-        M5  2 la  glb vdd
-        M6  2 lb  gla vdd
-        M8  1 lb  clk vdd
-        M11 1 sa  gla vdd
-        M13 1 sb  glb vdd
-        M15 2 pa  gsb vdd
-        M16 2 qi  gqib pa
-        M19 2 pb  gsa vdd
-        M20 2 qib gqi pb
-        M23 2 q   gqib vdd
-        M25 2 qb  gqi vdd
+    # columns: nmos below and pmos above with the same gate, or a pmos alone
+    # column: nmos w pmos w gate
+    set columns {
+        {}  0   M7  1 clk
+        M12 0.5 M11 1 la
+        M3  2   M5  2 lb
+        M4  2   M6  2 la
+        M14 0.5 M13 1 lb
+        {}  0   M8  1 clk
+        M21 0.5 M19 2 sa
+        M22 0.5 M20 2 qi
+        M18 0.5 M16 2 qib
+        M17 0.5 M15 2 sb
+        M24 1   M23 2 qib
+        M26 1   M25 2 qi
     }
-    ntap [expr {$x - 0.6}] [expr {$body_y - 0.9}] [expr {$body_y + 0.9}]
-    set tap1 [expr {$x - 0.6}]
-    foreach {name w drain gate source} $pmos {
-        set yc [expr {$body_y - 1.0 + $w / 2.0}]
-        set x [expr {[mos SA_$name sg13_lv_pmos $x $yc $w 0.13 1] + 0.4}]
-        set drain_track sa_$drain
-        if {$drain eq "vdd"} {set drain_track sa_vddl}
-        set source_track sa_$source
-        if {$source eq "vdd"} {set source_track sa_vddl}
-        sd SA_$name D $drain_track
-        sd SA_$name S $source_track
-        gd SA_$name sa_$gate
+    set x $core
+    foreach {lower lw upper uw gate} $columns {
+        if {$lower ne ""} {
+            mos SA_$lower sg13_lv_nmos $x [expr {$nmos_top - $lw / 2.0}] $lw 0.13 1
+        }
+        mos SA_$upper sg13_lv_pmos $x [expr {$pmos_bottom + $uw / 2.0}] $uw 0.13 1 bottom
+        if {$lower ne ""} {
+            gate_link SA_$lower SA_$upper sa_$gate
+        } else {
+            gd SA_$upper sa_$gate
+        }
+        set x [expr {$x + $pitch}]
     }
-    set tap2 [expr {$x + 0.2}]
-    ntap $tap2 [expr {$body_y - 0.9}] [expr {$body_y + 0.9}]
-    rect nwell $well_x1 [expr {$body_y - 1.45}] [expr {$tap2 + 0.6}] [expr {$body_y + 1.6}]
+    set last [lindex $::pin(SA_M25,S) 0]
+
+    # regeneration and SR input nodes, mirrored about the middle of the latch
+    sd SA_M12 D sa_vss
+    sd SA_M11 D sa_vddl
+    strip_link SA_M12 S SA_M11 S sa_sa
+    sd SA_M3 D sa_xa
+    sd SA_M5 D sa_vddl
+    strip_link SA_M3 S SA_M5 S sa_la
+    strip_link SA_M4 D SA_M6 D sa_lb
+    sd SA_M4 S sa_xb
+    sd SA_M6 S sa_vddl
+    strip_link SA_M14 D SA_M13 D sa_sb
+    sd SA_M14 S sa_vss
+    sd SA_M13 S sa_vddl
+    sd SA_M7 D sa_vddl
+    strip_drop SA_M7 S sa_la
+    strip_drop SA_M8 D sa_lb
+    sd SA_M8 S sa_vddl
+
+    # SR stage
+    sd SA_M21 D sa_vss
+    sd SA_M21 S sa_qib1
+    sd SA_M22 D sa_qib1
+    sd SA_M22 S sa_vss
+    sd SA_M19 D sa_vddl
+    sd SA_M19 S sa_pb
+    sd SA_M20 D sa_pb
+    lassign [strip_stack SA_M20 S] x y
+    riser $x $y $::track(sa_qib1)
+    hook sa_qib $x
+    hook sa_qib1 $x
+    sd SA_M18 D sa_vss
+    sd SA_M18 S sa_qi1
+    sd SA_M17 D sa_qi1
+    sd SA_M17 S sa_vss
+    lassign [strip_stack SA_M16 D] x y
+    riser $x $y $::track(sa_qi1)
+    hook sa_qi $x
+    hook sa_qi1 $x
+    sd SA_M16 S sa_pa
+    sd SA_M15 D sa_pa
+    sd SA_M15 S sa_vddl
+    sd SA_M24 D sa_vss
+    sd SA_M23 D sa_vddl
+    strip_link SA_M24 S SA_M23 S sa_q
+    reach sa_q [expr {[lindex $::pin(SA_M24,S) 0] + 0.45}]
+    strip_link SA_M26 D SA_M25 D
+    sd SA_M26 S sa_vss
+    sd SA_M25 S sa_vddl
+    unset ::anchor
+
+    # nwell over the pmos row with a tap column at each end
+    set tap1 [expr {$unit_x(SA_MA1) - 0.75}]
+    set tap2 [expr {$last + 0.75}]
     foreach tap [list $tap1 $tap2] {
-        via 1 $tap [expr {$body_y - 0.7}]
-        vwire metal2 $tap [expr {$::track(sa_vddl) - 0.4}] [expr {$body_y - 0.7}] 0.2
+        ntap $tap [expr {$pmos_bottom + 0.1}] [expr {$pmos_bottom + 1.9}]
+        via 1 $tap [expr {$pmos_bottom + 1.0}]
+        vwire metal2 $tap [expr {$pmos_bottom + 1.0}] $::track(sa_vddl) 0.2
         via 2 $tap $::track(sa_vddl)
         reach sa_vddl $tap
     }
+    rect nwell [expr {$tap1 - 0.6}] [expr {$pmos_bottom - 0.45}] [expr {$tap2 + 0.6}] [expr {$pmos_bottom + 2.6}]
 
-    # cross-channel spines, la and lb at the outside
-    set x [expr {$tap2 + 1.2}]
-    foreach name {la sa qi qib sb lb} {
-        spine $x sa_$name sa_g$name
-        set x [expr {$x + 0.5}]
-    }
-    to_rail [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] sa_vss
-    to_rail [expr {$x0 - 0.3}] [expr {$y0 + 0.3}] sa_shield
-    to_rail [expr {$x0 - 0.8}] [expr {$y0 + 0.3}] sa_ggshield
-    reach sa_shield $x
-    reach sa_ggshield $x
+    # rails
+    to_rail [expr {$x0 + 0.2}] [expr {$::rail_y + 0.3}] sa_vss
+    set x [expr {$tap2 + 1.0}]
     spine $x sa_vddl vdd
     return [expr {$x + 0.5}]
 }
