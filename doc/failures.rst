@@ -152,3 +152,14 @@ repeated by CI.
        one that moved vin.
      - The search takes each decision as its bench flip-flop registered it
        (the one that moved vin) and lists the late points.
+   * - core layout
+     - The extracted core missed the decision row at ss_cold (1.95 ns for a
+       1 mV step, 0.63 ns on the schematic) and took 1.2 ns even after full
+       scale. The latch was drawn as one 45 um row with every net running its
+       full width on Metal3 tracks 0.5 um apart, so la and lb carried 35 to
+       37 fF and the SR nodes 26 to 33 fF. The clocked tail device also had
+       the tail on its two outer strips.
+     - The latch is an NMOS row with each PMOS above the NMOS that shares its
+       gate, joined by short Metal2 and Metal4 links, and the tail takes the
+       tail device's middle strip. la and lb now carry about 7 fF and the
+       decision at ss_cold takes 0.74 ns.
