@@ -5,8 +5,10 @@ The plan of skimpass was reviewed before any design work by reviewers who had
 only the specification and the plan. They worked concrete cases through it and
 reported only faults that they could show. The table keeps each failing case,
 its severity, the fix and the bench or test that covers it. A second round read
-the plan again and found the cases C1 and C2 at the end of the table. C3 was
-found in the first whole-circuit runs.
+the plan again and found the cases C1 and C2. C3 was found in the first
+whole-circuit runs. The review of the first whole circuit read every netlist,
+bench and measurement script and the waveforms of a sign-off run, and found
+D1 to D9 at the end of the table.
 
 Status says whether the covering bench exists and runs in CI now ("run"), or
 whether the part it needs is not built yet ("not built", listed in
@@ -196,3 +198,87 @@ whether the part it needs is not built yet ("not built", listed in
        move later without taking the aperture beyond 12.5 ns.
      - ``proof`` bench (``kick_mv``, and the kick residual of each code)
      - open (listed in ``signoff/pending``)
+   * - D1
+     - The core benches fed vref from a DC source through 200 Ohm and 1.5 pF,
+       which recovers from a kick in 0.3 ns. In the proof, vref at the latch
+       edge sat 0.6 to 1.3 mV above its tick-13 value, so the real trip moved
+       by about half of that, which the offset, decision and noise benches
+       never saw (proof trip offset +1.4 mV against an offset mean of
+       +0.24 mV at ss_cold).
+     - serious
+     - Every core bench drives vref from the IP's own bias and reference
+       (refinv, reffilt and refbuf) with the filter preset at the code's
+       level and a steady duty-cycle stream through a kit buffer. The trip is
+       taken in vin - vref at the quiet tick 13, so the kick at the latch
+       edge is part of it and the buffer's own offset is not.
+     - ``offset``, ``decision``, ``noise`` and ``overdrive`` benches at every
+       corner (the trip of each code is printed)
+     - run
+   * - D2
+     - The decision row's full-scale steps were 0.2 V to 1.0 V about 0.6 V,
+       so the largest kick (a decision at code 255 after vin at 0.2 V, or at
+       code 0 after 1.0 V) was never run.
+     - serious
+     - The decision bench runs at codes 0, 128 and 255, each 1 mV step about
+       that code's own trip following a point at the opposite rail, through
+       the real reference. The row's figure is the worst of the three.
+     - ``decision`` bench (``trip_0_mv``, ``trip_128_mv``, ``trip_255_mv``)
+       at every corner, in both configurations
+     - run
+   * - D3
+     - ``vref_error_mv`` was a mean over each point and included the kicks
+       (1.7 mV at ss_cold, while vref at tick 13 lay within 0.4 mV).
+     - minor
+     - The proof reports vref against the code level at the smp edge and at
+       the latch edge (``vref_error_smp_mv``, ``vref_error_latch_mv``).
+     - ``proof`` bench at every corner
+     - run
+   * - D4
+     - The ripple and step benches biased the buffer from a bench diode, not
+       from the bias cell.
+     - minor
+     - Both benches bias refbuf from the ``bias`` cell and the 10 uA bench
+       current, as the whole circuit does.
+     - ``ripple`` and ``step`` benches at every corner
+     - run
+   * - D5
+     - ``make plots`` imports matplotlib, which nothing installed or listed.
+     - minor
+     - CI installs matplotlib with pytest, and the README lists it.
+     - ``test_plots`` in CI, which draws the step plot
+     - run
+   * - D6
+     - About 20 fF more on each top plate would take alpha from 0.85 to 0.75
+       and the ff_hot noise estimate from 0.397 to about 0.43 mV.
+     - minor
+     - The four units of each side are strapped on TopMetal2 over the array,
+       and the reset switches sit between the array and the first
+       preamplifier. Each top plate carries about 15 fF of wiring.
+     - ``noise`` bench on the extracted core, which prints alpha
+     - run
+   * - D7
+     - The first-cut controller drew 1.86 mW routed at 400 MHz (33
+       flip-flops on the fast clock and their tree), so the IP would draw
+       2.5 mW.
+     - serious
+     - Only the tick, phase and duty-cycle position logic stays on the
+       400 MHz clock. The controller is budgeted at 0.9 mW.
+     - power bench with the routed controller's share
+     - not built
+   * - D8
+     - A gated clock declared as a generated clock left the gated registers
+       0.9 ns behind the main clock, and the slow corner missed setup and
+       hold.
+     - minor
+     - The gated clock is constrained so that CTS balances it, and any
+       multicycle exception follows from the controller's own guarantee.
+     - flow bench (setup and hold slack at the slow and fast corners)
+     - not built
+   * - D9
+     - The proof's ramps resolve the trip only to +-0.7 mV, too coarse for
+       the 0.94 mV trip-agreement row.
+     - minor
+     - The trip search of the core benches resolves the trip to 0.0625 mV
+       through the real reference. The model bench is to use it.
+     - model bench
+     - not built (the search is built; the model is not)
