@@ -67,5 +67,24 @@ test: build layout pytest
 plots:
 	python3 tools/plots.py build/signoff/skimpass/spec
 
+# Run each block's shortest bench once at each crossing, the core's decision last
+CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high
+CROSSING_BENCHES := startup stability step ripple overdrive decision
+
+crossings: build layout
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			echo "crossings: $$bench at $$corner"; \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner \
+				--out build/crossings/$$bench/$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+				|| status=1; \
+			grep -E "^row |^$$bench $$corner:" build/crossings/$$bench-$$corner.log \
+				|| tail -5 build/crossings/$$bench-$$corner.log; \
+		done; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build

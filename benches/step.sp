@@ -8,9 +8,11 @@ vh vddh 0 {vddh}
 vrh vrefh 0 1.0
 vrl vrefl 0 0.2
 
-* buffer bias from the bench current
-ib vbp 0 10u
-xbias vbp vbp vddh vddh sg13_hv_pmos w=4u l=2u ng=1 m=1
+* buffer bias from the bias cell and the 10 uA bench current, with the
+* capacitance of its pad and line
+ibias vdd ibias 10u
+cibias ibias 0 1p
+xbias ibias vbn vbp vcm vcm2 vcm3 vdd vddh 0 bias
 
 * drive code 128, segments start at the falling pat edges
 vpat pat 0 pulse(0 {vdd} 10n 50p 50p 19.95n 40n)

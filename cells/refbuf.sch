@@ -13,8 +13,8 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -30 20 -50 {lab=vddh}
 C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=vddh}
-N -20 0 -40 0 {lab=vbp}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
+N -20 0 -40 0 {lab=vbpf}
+C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=vbpf}
 N 20 30 20 50 {lab=tail}
 C {lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=tail}
 N 20 0 40 0 {lab=vddh}
@@ -73,8 +73,8 @@ T {w: weak inversion so its 0.13 V saturation voltage keeps 70 dB at a 0.2 V out
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 260 0 0 {name=M7 l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 500 230 500 210 {lab=vddh}
 C {lab_pin.sym} 500 210 0 0 {name=l25 sig_type=std_logic lab=vddh}
-N 460 260 440 260 {lab=vbp}
-C {lab_pin.sym} 440 260 0 0 {name=l26 sig_type=std_logic lab=vbp}
+N 460 260 440 260 {lab=vbpf}
+C {lab_pin.sym} 440 260 0 0 {name=l26 sig_type=std_logic lab=vbpf}
 N 500 290 500 310 {lab=out}
 C {lab_pin.sym} 500 310 0 0 {name=l27 sig_type=std_logic lab=out}
 N 500 260 520 260 {lab=vddh}
@@ -91,10 +91,22 @@ N 0 490 0 470 {lab=z}
 C {lab_pin.sym} 0 470 0 0 {name=l31 sig_type=std_logic lab=z}
 N 0 550 0 570 {lab=out}
 C {lab_pin.sym} 0 570 0 0 {name=l32 sig_type=std_logic lab=out}
-T {CC 0.6 pF: 72 deg at ff_hot, kick settles to 0.3 mV in 32 ns} -60 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 240 520 0 0 {name=CD model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {CC 0.6 pF: 65 deg at ff_hot with the 2 pF CD} -60 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 240 520 0 0 {name=CD model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 240 490 240 470 {lab=out}
 C {lab_pin.sym} 240 470 0 0 {name=l33 sig_type=std_logic lab=out}
 N 240 550 240 570 {lab=vss}
 C {lab_pin.sym} 240 570 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {CD 1 pF: a 20 fC kick dips 12 mV} 180 590 0 0 0.15 0.15 {}
+T {CD 2 pF: less kick left at the latch edge and a narrower output noise band} 180 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 480 520 0 0 {name=RB w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 480 490 480 470 {lab=vbp}
+C {lab_pin.sym} 480 470 0 0 {name=l35 sig_type=std_logic lab=vbp}
+N 480 550 480 570 {lab=vbpf}
+C {lab_pin.sym} 480 570 0 0 {name=l36 sig_type=std_logic lab=vbpf}
+T {RB 160 kOhm with CB: the bias noise is filtered above 1.6 MHz} 420 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 720 490 720 470 {lab=vbpf}
+C {lab_pin.sym} 720 470 0 0 {name=l37 sig_type=std_logic lab=vbpf}
+N 720 550 720 570 {lab=vddh}
+C {lab_pin.sym} 720 570 0 0 {name=l38 sig_type=std_logic lab=vddh}
+T {CB 0.6 pF to vddh, so the gates of MT and M7 follow their sources} 660 590 0 0 0.15 0.15 {}
