@@ -163,3 +163,35 @@ repeated by CI.
        gate, joined by short Metal2 and Metal4 links, and the tail takes the
        tail device's middle strip. la and lb now carry about 7 fF and the
        decision at ss_cold takes 0.74 ns.
+   * - refbuf noise, attempt 1
+     - The reference term set the noise estimate (0.256, 0.229 and 0.290 mV
+       of the 0.338, 0.365 and 0.393 mV totals at tt, ss_cold and ff_hot, on
+       the drawn core), against the stretch row's 0.35 mV. The buffer's
+       output noise is thermal (flicker is under 1 % at every device) and
+       flat at about 30 nV/rtHz out to about 60 MHz, so its bandwidth sets
+       it. M6, the Miller-zero resistor RZ, the input pair and the mirror
+       each give 80 to 110 uV at ff_hot. A wider input pair raised the noise
+       (its crossover rose), and a longer mirror lowered it by 4 % for 8 deg
+       of phase margin.
+     - The decoupling capacitor CD grew from 1 to 2 pF. Buffer noise 0.218,
+       0.192 and 0.248 mV, estimate 0.314, 0.346 and 0.371 mV, phase margin
+       70.3, 73.7 and 64.7 deg. It helped but missed the stretch row at
+       ff_hot.
+   * - refbuf noise, attempt 2 (kept)
+     - The noise of the bias cell's vbp_h line reached the output through the
+       tail and output-stage PMOS (MNH of the bias cell alone gave 74 uV at
+       ff_hot).
+     - RB (rhigh, 162 kOhm at tt) and CB (0.6 pF to vddh) filter the gates of
+       MT and M7 above 1.6 MHz. Buffer noise 0.206, 0.181 and 0.233 mV,
+       estimate 0.307, 0.341 and 0.362 mV, phase margin 70.4, 73.9 and
+       64.8 deg, with no added current. The kick left at the latch edge fell
+       from about 8 mV to 2.0 to 2.8 mV on the drawn core. The stretch row is
+       still missed at ff_hot.
+   * - refbuf noise, attempt 3 (not kept)
+     - A 5 uA tail and a 6 kOhm RZ on top of attempt 2 met the stretch row at
+       every corner (estimate 0.288, 0.325 and 0.345 mV), but the lower
+       crossover (about 8 MHz) recovered the ph1 kick too slowly. vref at the
+       smp edge lay 0.9 to 1.66 mV from the level (0.53 LSB at ff_hot),
+       against the reference-level budget of 0.3 LSB.
+     - Attempt 2 is kept. The noise stretch row stays missed at ff_hot after
+       three recorded attempts. The stretch row gates nothing.
