@@ -55,12 +55,37 @@ def noise_control(node_p, node_n):
             "wrdata transfer.txt transfer\n")
 
 
+# nodes that a state leaves floating, by the phase that resets them, and their reset level
+FLOATING = {
+    "smp": (("topp", "topn"), "vcm"),
+    "rst2": (("a2p", "a2n"), "vcm2"),
+    "rst3": (("a3p", "a3n"), "vcm3"),
+}
+
+
+def holds(state):
+    """Return resistors that hold each floating node of a state at its end-of-track level.
+
+    Without them the operating point leaves the top plates and the storage outputs
+    wherever leakage and gmin put them (0.42 V against a 0.73 V vcm at ss_cold), and
+    the preamplifiers lose their gain. 1 GOhm is noiseless and far above the
+    capacitors' impedance at the 1 MHz lower edge of the noise band.
+    """
+    lines = []
+    for phase, (nodes, level) in FLOATING.items():
+        if not state[phase]:
+            lines += [f"rhold_{node} {corebench.CORE}.{node} xdut.{level} 1g noisy=0" for node in nodes]
+    if not lines:
+        return ""
+    return "* hold the floating nodes at their end-of-track level\n" + "\n".join(lines) + "\n"
+
+
 def core_run(settings, folder, state, node_p, node_n, before="", names=()):
     """Return the figures of one state, with the reference's share of its output noise."""
     core = corebench.CORE
     vin = f"vsig vin_src 0 dc {VREF} ac 1"
     extra = ("* bench probe current into vref, for the transfer to the core alone\n"
-             "iinject 0 vref dc 0 ac 0\n" + capacitor_probes())
+             "iinject 0 vref dc 0 ac 0\n" + capacitor_probes() + holds(state))
     control = "op\n" + before + noise_control(f"{core}.{node_p}", f"{core}.{node_n}")
     text = corebench.static_deck("* skimpass noise", settings, vin, VREF, state, control, extra)
     _, cpu = whole.run_one(folder, text, None, 600,

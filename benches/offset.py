@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import corebench, whole  # noqa: E402
+from benches import noise  # noqa: E402
 from benches.noise import figures  # noqa: E402
 from tools import offsetref  # noqa: E402
 
@@ -31,8 +32,10 @@ def without_storage(settings, folder):
                f"let gain1 = mag(v({core}.o1p) - v({core}.o1n)) / mag(v({core}.topn) - v({core}.topp))\n"
                f"let gain2 = mag(v({core}.o2p) - v({core}.o2n)) / mag(v({core}.a2p) - v({core}.a2n))\n"
                + "".join(f"echo \"{name} = $&{name}\"\n" for name in names[2:]))
+    # the holds set the ph2 operating point of the .ac; in track the switches drive those nodes
     text = corebench.static_deck("* skimpass offset without storage", settings,
-                                 f"vsig vin_src 0 dc {VREF} ac 1", VREF, TRACK, control)
+                                 f"vsig vin_src 0 dc {VREF} ac 1", VREF, TRACK, control,
+                                 noise.holds(DECIDE))
     _, cpu = whole.run_one(folder, text, None, 600, expect=())
     found = figures(folder, names)
     print(f"offset: preamp outputs in track {found['vo1'] * 1e3:+.3f} mV and {found['vo2'] * 1e3:+.3f} mV, "

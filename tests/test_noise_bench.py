@@ -54,3 +54,13 @@ def test_missing_or_misaligned_spectrum_fails(tmp_path):
     (tmp_path / "transfer.txt").unlink()
     with pytest.raises(OSError):
         noise.reference_share(tmp_path, total)
+
+
+def test_holds_follow_the_floating_nodes():
+    print("noise: floating nodes held in ph2 and in the rst3 track state")
+    decide = noise.holds(noise.DECIDE)
+    for node, level in (("topp", "vcm"), ("topn", "vcm"), ("a2p", "vcm2"), ("a3n", "vcm3")):
+        assert f"xdut.xcore.{node} xdut.{level} 1g noisy=0" in decide
+    track3 = noise.holds(noise.TRACK_RST3)
+    assert "a2p" in track3 and "a3p" not in track3 and "topp" not in track3
+    assert noise.holds(noise.TRACK_RST2) == ""
