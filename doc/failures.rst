@@ -195,3 +195,15 @@ repeated by CI.
        against the reference-level budget of 0.3 LSB.
      - Attempt 2 is kept. The noise stretch row stays missed at ff_hot after
        three recorded attempts. The stretch row gates nothing.
+   * - noise and offset benches
+     - The ph2 operating point of the noise estimate and of the offset
+       without storage left the top plates and the storage outputs where
+       leakage and gmin put them (0.42 V against a vcm of 0.73 V at
+       ss_cold). The first preamplifier then ran near cut-off, the gain to
+       the latch read 7.8 at ss_cold against about 23 at tt, the noise
+       estimate erred high, and the offset without storage read 8.2 mV
+       sigma at ss_cold.
+     - Each floating node is held at its end-of-track level (vcm, vcm2 or
+       vcm3) through a noiseless 1 GOhm resistor, which is far above the
+       capacitors' impedance in the noise band. The gain to the latch now
+       reads 31, 44 and 21 at tt, ss_cold and ff_hot.
