@@ -193,11 +193,14 @@ whether the part it needs is not built yet ("not built", listed in
        The P plate follows vref live in ph2, so about half of this, which
        depends on the previous point's input, moves the trip point.
      - minor (0.3 to 0.65 LSB, inside the proof's margin)
-     - Not fixed yet. The choices are a 2 pF decoupling capacitor with more
-       output-stage current, or a wider buffer bandwidth. The latch cannot
-       move later without taking the aperture beyond 12.5 ns.
-     - ``proof`` bench (``kick_mv``, and the kick residual of each code)
-     - open (listed in ``signoff/pending``)
+     - The buffer's 2 pF output capacitor and filtered bias lower the kick
+       left at the latch edge to 1.8 to 2.7 mV on the drawn core. The rest is
+       measured as part of the trip, since every core bench drives vref from
+       the real reference (D1). The offset mean (+1.35 to +2.00 mV) and the
+       proof's trip offset (+1.4 to +2.1 mV) now agree.
+     - ``proof`` bench (``vref_error_latch_mv``, ``kick_mv``); ``offset`` and
+       ``decision`` benches through the real reference
+     - run
    * - D1
      - The core benches fed vref from a DC source through 200 Ohm and 1.5 pF,
        which recovers from a kick in 0.3 ns. In the proof, vref at the latch
@@ -223,7 +226,8 @@ whether the part it needs is not built yet ("not built", listed in
        that code's own trip following a point at the opposite rail, through
        the real reference. The row's figure is the worst of the three.
      - ``decision`` bench (``trip_0_mv``, ``trip_128_mv``, ``trip_255_mv``)
-       at every corner, in both configurations
+       at every corner, in both configurations (worst 0.72 ns at ss_cold on
+       the extracted core)
      - run
    * - D3
      - ``vref_error_mv`` was a mean over each point and included the kicks
@@ -254,7 +258,8 @@ whether the part it needs is not built yet ("not built", listed in
      - The four units of each side are strapped on TopMetal2 over the array,
        and the reset switches sit between the array and the first
        preamplifier. Each top plate carries about 15 fF of wiring.
-     - ``noise`` bench on the extracted core, which prints alpha
+     - ``noise`` bench on the extracted core, which prints alpha (0.826,
+       0.830 and 0.821 at tt, ss_cold and ff_hot)
      - run
    * - D7
      - The first-cut controller drew 1.86 mW routed at 400 MHz (33

@@ -28,45 +28,88 @@ cap_cmim poles near 40 kHz and buffered by a PMOS-input Miller amplifier.
 
 ## Results
 
-Every figure below is from `signoff run signoff/skimpass.toml` on the
-schematics with estimated wire loads (no block is drawn yet), at the corner
-named. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C,
-resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs). Rows
-still open are listed in `signoff/pending`.
+Every figure below is from one clean-clone run of `.ci/run` on commit c1608a8,
+which runs `signoff run signoff/core.toml` and `signoff run
+signoff/skimpass.toml`. The comparator core (scin to strongarm) is simulated
+from the capacitance-only extraction of its drawn layout in every row that uses
+it. The level shifters, bias and reference are simulated from their schematics
+with estimated wire loads. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold
+(1.08 V, 3.0 V, -40 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V,
+125 C, bcs). Rows still open are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | schematic, whole circuit with the controller |
-| Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.25 ns | 6.5 ns | 6.25 ns | schematic, vernier ramps |
-| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.27 mV (mean +0.38) | 0.22 mV (mean +0.24) | 0.38 mV (mean +0.42) | schematic core (the layout is not drawn yet) |
-| Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 2.75 mV | 5.24 mV | 2.31 mV | schematic, preamplifiers only (latch not included) |
-| Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.339 | 0.364 | 0.397 | schematic, .noise plus kT/C |
-| Decision at 1 mV after full scale (`decision`) | 2 ns | 0.42 ns | 0.62 ns | 0.32 ns | schematic core |
-| Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | schematic core |
+| Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | whole circuit with the controller, extracted core |
+| Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.0 ns | 6.0 ns | 6.25 ns | same runs |
+| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.256 mV (mean +1.66) | 0.194 mV (mean +1.35) | 0.379 mV (mean +2.00) | extracted core |
+| Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 3.05 mV | 3.03 mV | 3.08 mV | extracted core |
+| Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.297 | 0.250 | 0.365 | extracted core, schematic buffer |
+| Decision at 1 mV after full scale (`decision`, both configurations) | 2 ns | 0.50 ns | 0.72 ns | 0.38 ns | extracted core |
+| Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | extracted core |
 | Switch gate while vdd is absent (`startup`) | 0.3 V | 0.072 V | 0.086 V | 0.057 V | schematic |
-| Reference ripple at code 128 (`ripple`) | 0.8 mV p-p | 0.027 | 0.015 | 0.010 | schematic |
-| One-code step settled to 1/4 LSB (`step`) | 30 us | 12.0 us | 19.0 us | 6.5 us | schematic |
-| Buffer phase margin (`stability`) | 60 deg | 77.5 | 81.5 | 71.7 | schematic |
-| Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | schematic |
-| Power at tt (`power`) | 2.0 mW | analog share 0.64 mW (0.21 mW on vdd, 0.43 mW on vddh); the controller is not synthesized, so no total | | | schematic, open |
+| Reference ripple at code 128 (`ripple`) | 0.8 mV p-p | 0.028 | 0.015 | 0.010 | schematic |
+| One-code step settled to 1/4 LSB (`step`) | 30 us | 12.0 us | 19.2 us | 6.5 us | schematic |
+| Buffer phase margin (`stability`) | 60 deg | 70.4 | 73.9 | 64.8 | schematic |
+| Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | extracted core |
+| Power at tt (`power`) | 2.0 mW | analog share 0.636 mW (0.206 mW on vdd, 0.429 mW on vddh); the controller is not synthesized, so no total | | | whole circuit, extracted core; open |
 | Controller start case (project row `ctrl_start_case`) | 0 failures | 0 | | | RTL in Icarus |
+| Core DRC errors, LVS (`signoff/core.toml`) | 0, match | 0, match | | | drawn core |
 
-The model rows (INL, model trip agreement, SNDR), the logic bench and reset
-test, and the controller's flow rows are not built yet and stand in
-`signoff/pending`. The stretch row of 0.35 mV noise is missed at ss_cold
-(0.364 mV) and ff_hot (0.397 mV). The noise figure is an estimate from
-`.noise` and sampled kT/C. It counts the noise held on both offset-storage
-capacitors, although the second storage removes most of what the first one
-holds, so it errs high.
+The sign-off table labels the rows of `signoff/skimpass.toml` "on the
+schematic", because each of those benches also simulates schematic cells (the
+bias and the reference). The netlist column above says which netlist each row
+takes for the core. The benches print it too ("core from its extracted
+layout").
+
+The noise is an estimate from `.noise` and sampled kT/C, with the operating
+point of each state set at the end of track. Its largest term is the reference
+buffer (0.214, 0.187 and 0.245 mV). The stretch row of 0.35 mV is met at tt and
+ss_cold and missed at ff_hot (0.365 mV) after three recorded attempts on the
+buffer. alpha, the share of the sampled difference that reaches the first
+preamplifier, is 0.826, 0.830 and 0.821 on the extracted core.
+
+The core benches drive vref from the IP's own bias and reference, so the kick
+that vref still carries at the latch edge (1.8 to 2.7 mV in the proof) is part
+of the measured trip. The trip found by the decision bench at codes 0, 128 and
+255 is 1.78, 1.59 and 1.41 mV at tt (1.47 to 1.09 mV at ss_cold, 2.03 to
+1.72 mV at ff_hot), and the proof's ramps give 1.4, 1.4 and 2.1 mV at their
+coarser 0.7 mV resolution. vref at the smp edges lies within 0.15, 0.43 and
+0.39 mV of the code level.
 
 ![Proof capture at tt](doc/proof_tt.png)
 
 The proof plot shows vin at the sampler (with the kicks of each track start)
 and the bit stored at each of the 16 points for the three preset codes. The
 step plot shows the reference settling from code 128 to 129 at ss_cold. Both
-are drawn by `make plots` (`tools/plots.py`) from the sign-off run above.
+are drawn by `make plots` (`tools/plots.py`) from a sign-off run of the first
+circuit, before the core was drawn.
 
 ![Reference step at ss_cold](doc/step_ss_cold.png)
+
+## Drawn core
+
+The comparator core is drawn by one Magic script, `layout/core.tcl`, with the
+kit's device generators. Its area is 8064 um^2 and its extraction adds
+245.5 fF of wiring (`signoff run signoff/core.toml`).
+
+![Comparator core layout](doc/core_layout.png)
+
+From left to right: the sampling array, the first preamplifier and its storage
+capacitors, the second preamplifier and its storage capacitors, and the
+StrongARM latch. Each 150 fF sampling capacitor is four units in a
+common-centroid array (ABBA over BAAB) inside a ring of dummy units, with the
+top plates (TopMetal1) on the comparator side and strapped on TopMetal2 over
+the array. Each top plate carries about 15 fF of wiring. The first
+preamplifier's pair is common-centroid with dummies at both ends, and the
+second preamplifier's pair and the latch's pair are interdigitated with
+dummies. The load resistors of each preamplifier are interdigitated, and the
+two storage capacitors of each stage sit side by side. The leaf schematics
+follow the drawn units, so LVS compares like with like.
+
+The crossings of the specification's ranges (slow transistors with fast
+passives, fast and slow at low supply in the heat, fast and cold at high
+supply) are run outside CI by `make crossings`. Every row held at every
+crossing, as `doc/crossings.rst` records.
 
 ## Operating conditions
 
@@ -84,11 +127,12 @@ are drawn by `make plots` (`tools/plots.py`) from the sign-off run above.
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice
-with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3 with pytest, and the
-sign-off command `signoff`, which judges every figure against the locked limits
-in `signoff/skimpass.limits.toml`. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
-pending list.
+with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout with its
+Python module in `$PYTHON_EXE`, Python 3 with pytest and matplotlib (`.ci/run`
+installs both), and the sign-off command `signoff`. It judges every figure
+against the locked limits in `signoff/skimpass.limits.toml` and
+`signoff/core.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the proof capture at the typical corner. It netlists the cells, compiles
 the controller and prints the stored bits of each code against the ideal ones:
@@ -97,11 +141,27 @@ the controller and prints the stored bits of each code against the ideal ones:
 make
 ```
 
-Run what CI runs (the whole sign-off at every corner, with mismatch, the
-planted fault and the Python tests):
+Draw the core and write `build/layout/core.gds`:
+
+```
+make layout
+```
+
+Run what CI runs (the Python tests, the drawn core's DRC, LVS, extraction and
+decision, and the whole sign-off at every corner, with mismatch and the planted
+faults):
 
 ```
 make test
+```
+
+Run the shortest bench of each block at the four crossings (about 15 minutes on
+two cores, outside CI), and redraw the document plots from the last sign-off
+run:
+
+```
+make crossings
+make plots
 ```
 
 ## Layout of the repository
@@ -109,10 +169,12 @@ make test
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols |
+| `layout/` | Magic script of the core, its EXTBlock step and its picture |
 | `spice/` | upper levels: `core`, `reference`, `skimpass` |
 | `rtl/` | controller `skimpass_ctrl` in SystemVerilog |
 | `benches/` | ngspice decks, command benches and the d_cosim wrapper of the controller |
-| `tools/` | measurements that the benches use (aperture, settling, decisions, noise sum) |
-| `tests/` | pytest tests of the measurements, and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `tools/` | measurements that the benches use (aperture, settling, decisions, trip search, noise sum) |
+| `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | configuration of the crossing runs, outside CI |
+| `doc/` | design review, design failures and crossings |
