@@ -81,8 +81,8 @@ coarser 0.7 mV resolution. vref at the smp edges lies within 0.15, 0.43 and
 The proof plot shows vin at the sampler (with the kicks of each track start)
 and the bit stored at each of the 16 points for the three preset codes. The
 step plot shows the reference settling from code 128 to 129 at ss_cold. Both
-are drawn by `make plots` (`tools/plots.py`) from a sign-off run of the first
-circuit, before the core was drawn.
+are drawn by `make plots` (`tools/plots.py`) from the CI run above, with the
+extracted core.
 
 ![Reference step at ss_cold](doc/step_ss_cold.png)
 
