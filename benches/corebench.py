@@ -302,3 +302,16 @@ def describe(search, decisions):
     return " ".join(f"{search.difference(point) * 1e3:+.4f}:{search.registered[point]}"
                     f"{'*' if point in late else ''}"
                     for point in points)
+
+
+def report(search, label):
+    """Print a search's decisions and its late points, and return its trip (V)."""
+    decisions = len(SEARCH_STEPS)
+    trip = search.trip(decisions)
+    print(f"{label} vin - vref (mV) at tick {QUIET_TICK} and decision {describe(search, decisions)} "
+          f"({search.cpu:.1f} s of CPU)", flush=True)
+    late = search.late(decisions)
+    if late:
+        print(f"{label} search points {late} settled after the {WINDOW_NS} ns window "
+              "and count as read at the next point")
+    return trip

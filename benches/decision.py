@@ -64,14 +64,7 @@ def main():
     errors = 0
     worst = 0.0
     for code, search in zip(codes, searches):
-        decisions = len(corebench.SEARCH_STEPS)
-        trip = search.trip(decisions)
-        print(f"decision: code {code} vin - vref (mV) and decision {corebench.describe(search, decisions)} "
-              f"({search.cpu:.1f} s of CPU)", flush=True)
-        late = search.late(decisions)
-        if late:
-            print(f"decision: code {code} search points {late} settled after the "
-                  f"{corebench.WINDOW_NS} ns window and count as read at the next point")
+        trip = corebench.report(search, f"decision: code {code}")
         print(f"decision: code {code} trip {trip * 1e3:+.4f} mV against vref "
               f"{search.vref[corebench.LEAD_POINTS] * 1e3:.3f} mV")
         code_errors, code_worst = judge(search, code, PATTERNS[code], trip)

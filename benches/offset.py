@@ -51,14 +51,8 @@ def main():
     print(f"offset: trip search at code {CODE}, {settings['SIGNOFF_CORNER']} seed "
           f"'{settings['SIGNOFF_SEED']}', core from its {corebench.core_source(settings)}", flush=True)
     search = corebench.search_run(settings, run_dir / "trip", CODE)
+    trip = corebench.report(search, "offset:")
     decisions = len(corebench.SEARCH_STEPS)
-    trip = search.trip(decisions)
-    print(f"offset: vin - vref (mV) at tick {corebench.QUIET_TICK} and decision "
-          f"{corebench.describe(search, decisions)} ({search.cpu:.1f} s of CPU)", flush=True)
-    late = search.late(decisions)
-    if late:
-        print(f"offset: search points {late} settled after the {corebench.WINDOW_NS} ns window "
-              "and count as read at the next point")
     # vref is read at the quiet tick of each point, so the buffer's own offset stays out of the trip
     first, last = corebench.LEAD_POINTS, corebench.LEAD_POINTS + decisions - 1
     print(f"offset: vref {search.vref[first] * 1e3:.3f} mV at the first decision (code level "

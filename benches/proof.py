@@ -106,27 +106,28 @@ def instants(times, values, point):
     return quiet, at_smp, at_latch
 
 
-def kick_residuals(times, values, points):
-    """Return the largest vref error (V) at the smp edge and at the latch edge, each
-    against vref at the quiet tick of the same point."""
+def worst_errors(times, values, points, level=None):
+    """Return the largest vref error (V) at the smp edge and at the latch edge.
+
+    Each error is taken against the level, or without one against vref at the
+    quiet tick of the same point.
+    """
     worst_smp = 0.0
     worst_latch = 0.0
     for point in range(points):
         quiet, at_smp, at_latch = instants(times, values, point)
-        worst_smp = max(worst_smp, abs(at_smp - quiet))
-        worst_latch = max(worst_latch, abs(at_latch - quiet))
+        reference = quiet if level is None else level
+        worst_smp = max(worst_smp, abs(at_smp - reference))
+        worst_latch = max(worst_latch, abs(at_latch - reference))
     return worst_smp, worst_latch
+
+
+def kick_residuals(times, values, points):
+    return worst_errors(times, values, points)
 
 
 def level_errors(times, values, points, level):
-    """Return the largest vref error (V) against the code level at the smp edge and at the latch edge."""
-    worst_smp = 0.0
-    worst_latch = 0.0
-    for point in range(points):
-        _, at_smp, at_latch = instants(times, values, point)
-        worst_smp = max(worst_smp, abs(at_smp - level))
-        worst_latch = max(worst_latch, abs(at_latch - level))
-    return worst_smp, worst_latch
+    return worst_errors(times, values, points, level)
 
 
 def main():

@@ -2,9 +2,12 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the
-fix that is now in the design. The figures come from schematic simulations run
-while each block was designed, at tt unless a corner is named, and are not
-repeated by CI.
+fix that is now in the design. The figures come from simulations run while each
+block was designed, at tt unless a corner is named, and are not repeated by CI.
+They are from schematics, except the entries of the core layout and of the
+benches run on it, which come from the extracted core. The noise estimates of
+the refbuf attempts were taken on an earlier extraction of the core with the
+noise bench of that time.
 
 .. list-table::
    :header-rows: 1

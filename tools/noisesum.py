@@ -3,6 +3,8 @@
 import math
 import re
 
+from tools import settle
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -29,24 +31,10 @@ def matched_plates(plates, cell, tolerance=0.01):
 
 def read_spectrum(path):
     """Return (frequencies, values) from a two-column wrdata file."""
-    frequencies, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                frequency, value = float(fields[0]), float(fields[1])
-            except (ValueError, IndexError):
-                raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'")
-            if not (math.isfinite(frequency) and math.isfinite(value)) or frequency <= 0:
-                raise ValueError(f"{path}:{number}: value is not finite or frequency not positive")
-            if frequencies and frequency <= frequencies[-1]:
-                raise ValueError(f"{path}:{number}: frequencies do not rise")
-            frequencies.append(frequency)
-            values.append(value)
-    if len(frequencies) < 10:
-        raise ValueError(f"{path}: too few points")
+    frequencies, values = settle.read_columns(path)
+    for number, (frequency, before) in enumerate(zip(frequencies, [0.0] + frequencies), 1):
+        if frequency <= before:
+            raise ValueError(f"{path}: point {number}: frequencies are not positive and rising")
     return frequencies, values
 
 
