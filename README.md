@@ -28,7 +28,7 @@ cap_cmim poles near 40 kHz and buffered by a PMOS-input Miller amplifier.
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit c1608a8,
+Every figure below is from one clean-clone run of `.ci/run` on commit deb63d9,
 which runs `signoff run signoff/core.toml` and `signoff run
 signoff/skimpass.toml`. The comparator core (scin to strongarm) is simulated
 from the capacitance-only extraction of its drawn layout in every row that uses
