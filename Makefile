@@ -7,7 +7,7 @@ CORE_CELLS := scin preamp oos strongarm
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/core/core.spice
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
-.PHONY: all build netlist rtl proof test pytest plots clean crossings
+.PHONY: all build netlist rtl proof test pytest plots clean crossings flow
 
 all: proof
 
@@ -50,6 +50,17 @@ build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)
 		$(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v 2> build/rtl/iverilog.log \
 		|| { cat build/rtl/iverilog.log; exit 1; }
 
+# Take the controller through the stock flow to its routed design, afresh whenever an input changes
+FLOW_FILES := flow/config.mk flow/skimpass_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+	flow/post_cts.tcl flow/run.sh
+FLOW_RESULT := build/flow/results/ihp-sg13g2/skimpass_ctrl/base/6_final.spef
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): $(FLOW_FILES) $(RTL)
+	rm -rf build/flow
+	flow/run.sh build/flow
+
 # Run the proof capture at the typical corner and show its stored and ideal bits
 proof: build
 	signoff sim signoff/skimpass.toml proof --corner tt --out build/proof
@@ -58,8 +69,9 @@ proof: build
 pytest:
 	python3 -m pytest -q tests
 
-# Everything that CI runs
-test: build layout pytest
+# Everything that CI runs: the flow takes two cores beside the other builds and the tests
+test:
+	$(MAKE) -j3 build layout flow pytest
 	signoff run signoff/core.toml
 	signoff run signoff/skimpass.toml
 

@@ -136,9 +136,9 @@ def capacitor_probes():
     return "\n".join(lines) + "\n"
 
 
-def main():
-    settings = whole.environment()
-    run_dir = Path(settings["SIGNOFF_DIR"])
+def estimate(settings, run_dir):
+    """Run the three states and return (terms in V^2, alpha, latch gain) of the estimate."""
+    run_dir = Path(run_dir)
     kelvin = float(settings["SIGNOFF_TEMP"]) + 273.15
     core = corebench.CORE
 
@@ -176,7 +176,13 @@ def main():
           f"core from its {corebench.core_source(settings)}")
     print(f"noise: sampling {decide['cs'] * 1e15:.2f} fF and storage {decide['coos'] * 1e15:.2f} fF "
           f"a plate at this corner")
-    print(f"alpha = {decide['alpha']:.4f}")
+    return values, decide["alpha"], gain_a3
+
+
+def main():
+    settings = whole.environment()
+    values, alpha, gain_a3 = estimate(settings, settings["SIGNOFF_DIR"])
+    print(f"alpha = {alpha:.4f}")
     print(f"gain_latch = {gain_a3:.3f}")
     for name, value in values.items():
         print(f"{name}_mv = {math.sqrt(value) * 1e3:.4f}")

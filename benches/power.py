@@ -1,4 +1,4 @@
-"""Supply power of the whole circuit at code 128 and 20 MS/s."""
+"""Supply power of the whole circuit at code 128 and 20 MS/s, and of the routed controller."""
 
 import sys
 from pathlib import Path
@@ -6,9 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import whole  # noqa: E402
+from tools import ctrlpower  # noqa: E402
 
 CODE = 128
 POINTS = 20
+FLOW_WORK = Path(__file__).resolve().parent.parent / "build" / "flow"
 
 
 def main():
@@ -16,6 +18,15 @@ def main():
     run_dir = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
     vddh = float(settings["SIGNOFF_VDDH"])
+
+    # controller from its routed netlist, at 400 MHz and the typical corner whatever the analog corner
+    if settings["SIGNOFF_CORNER"] != "tt":
+        print(f"note: the controller's share is taken at the typical corner, not at {settings['SIGNOFF_CORNER']}")
+    groups = ctrlpower.measure(FLOW_WORK, run_dir / "controller")
+    controller_mw = groups["Total"]["total"] * 1e3
+    print(f"power: controller sequential {groups['Sequential']['total'] * 1e3:.4f} mW, "
+          f"clock {groups['Clock']['total'] * 1e3:.4f} mW, "
+          f"combinational {groups['Combinational']['total'] * 1e3:.4f} mW", flush=True)
 
     # average both rails over 16 whole conversion points of the pass
     begin = whole.point_start_ns(1)
@@ -44,14 +55,14 @@ def main():
     print(f"vdd_mw = {vdd_mw:.4f}")
     print(f"vddh_mw = {vddh_mw:.4f}")
     print(f"analog_mw = {vdd_mw + vddh_mw:.4f}")
-    # the controller's share needs its synthesized netlist, which is not built yet, so no total is printed
-    print("power: controller not synthesized, so total_mw is not printed")
+    print(f"controller_mw = {controller_mw:.4f}")
+    print(f"total_mw = {vdd_mw + vddh_mw + controller_mw:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (whole.SimulationError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"power: {error}")
         sys.exit(1)

@@ -33,8 +33,10 @@ whether the part it needs is not built yet ("not built", listed in
        The sequencer and the 64-bit memory run on a clock that the kit's
        clock-gating cell (``sg13g2_lgcp_1``, instantiated in the RTL) enables
        once a point. ``power.total_mw`` adds the synthesized controller's power.
-     - power bench with both parts, OpenSTA power report before and after gating
-     - not built (the RTL is gated; synthesis and the controller's share are not built)
+     - ``power`` bench, which adds the routed controller's share (OpenSTA
+       with the activity of a simulated capture) to the analog one; the power
+       before and after gating is recorded in the design failures
+     - run
    * - R2
      - With vddh up and vdd absent the level shifters may all settle high and
        join vin to the buffer.
@@ -53,9 +55,10 @@ whether the part it needs is not built yet ("not built", listed in
      - serious
      - pwm is parked low while idle, and the first pass of every capture (and
        any jump of more than one code) waits eight one-code waits.
-     - logic bench with two captures back to back and with start code 128;
-       model capture at ss_cold filter constants repeated twice
-     - not built (the RTL has the long wait; the logic bench and model are not built)
+     - ``logic`` bench cases "back to back" and "start code 128"; ``model``
+       bench at every corner repeats a slow-ramp capture after a full capture
+       (project row ``model_repeat``)
+     - run
    * - R4
      - An ideal sample taken midway between smp and latch is wrong by up to
        1.5 LSB on the proof sine, so a correct circuit can fail the proof.
@@ -81,13 +84,16 @@ whether the part it needs is not built yet ("not built", listed in
      - serious
      - The model's reference carries a per-code error with parameters from a
        transistor run of the reference at codes 0, 8, 16, 128, 240 and 255.
-     - model bench; reference-level run
-     - not built (the model is not built)
+     - ``model`` bench, which runs the reference at the six codes, prints each
+       code's terms and the fit residuals, and compares the model's trip with
+       the transistors' (``model_trip``)
+     - run
    * - R7
      - dout registered one tick after the latch edge could be wrong at the slow
        corner.
      - minor
-     - dout is registered at tick 2, which the SR latch allows.
+     - dout is taken by the sequencer at tick 3, which the SR latch allows
+       (it holds dout from one latch edge to the next).
      - ``decision`` bench at ss_cold, proof at ss_cold
      - run
    * - R8
@@ -95,8 +101,8 @@ whether the part it needs is not built yet ("not built", listed in
      - minor
      - Such points report the start code with an at-or-above flag, and points
        that never change are reported below the stop code.
-     - logic bench case with start code 128
-     - not built (the RTL has the flags; the logic bench is not built)
+     - ``logic`` bench case "start code 128"
+     - run
    * - R9
      - The noise budget took kT/C at 27 C with alpha 1 and counted each sample
        once.
@@ -140,8 +146,9 @@ whether the part it needs is not built yet ("not built", listed in
      - minor
      - The bit registered at tick 2 of point p+1 belongs to point p, and a pass
        ends one point after its last sample.
-     - ``proof`` bench (runs one point past the pass); logic bench case
-     - run (proof); not built (logic bench)
+     - ``proof`` bench (runs one point past the pass); ``logic`` bench "full
+       capture", whose last point sits one code above its first
+     - run
    * - R15
      - The kick budget was on the wrong node (vin gives up to 100 fC).
      - minor
@@ -156,8 +163,9 @@ whether the part it needs is not built yet ("not built", listed in
      - minor
      - refinv has a vss port, pwm is active low, a start clears the memory,
        and the offset budget carries the rst3 and smp injections.
-     - ``proof`` bench (polarity and ports); logic bench (memory clear)
-     - run (proof); not built (logic bench)
+     - ``proof`` bench (polarity and ports); ``logic`` bench cases "memory
+       pattern" and "memory cleared"
+     - run
    * - C1
      - A start sampled once a point (every 20 clocks) can be lost, and a held
        start begins the capture 0 to 19 ticks late, which moves every sample by
@@ -266,24 +274,33 @@ whether the part it needs is not built yet ("not built", listed in
        flip-flops on the fast clock and their tree), so the IP would draw
        2.5 mW.
      - serious
-     - Only the tick, phase and duty-cycle position logic stays on the
-       400 MHz clock. The controller is budgeted at 0.9 mW.
-     - power bench with the routed controller's share
-     - not built
+     - Only the prescaler of the tick count, the phase registers, the start
+       edge and the pwm flop stay on the 400 MHz clock (10 registers).
+       Everything else runs on gated clocks, and the clock tree uses small
+       buffers. The controller is budgeted at 0.9 mW and draws 0.879 mW
+       routed (1.474 mW for the first cut by the same method).
+     - ``power`` bench with the routed controller's share; the steps are
+       recorded in the design failures
+     - run
    * - D8
      - A gated clock declared as a generated clock left the gated registers
        0.9 ns behind the main clock, and the slow corner missed setup and
        hold.
      - minor
-     - The gated clock is constrained so that CTS balances it, and any
-       multicycle exception follows from the controller's own guarantee.
-     - flow bench (setup and hold slack at the slow and fast corners)
-     - not built
+     - One clock is declared on clk and propagated through every clock
+       gate, with no generated clock, so CTS balances the gated trees with
+       the main one. The multicycle exceptions (4 clocks between sequencer
+       edges, 3 from the start settings to the sequencer, 4 for dout) follow
+       from guarantees stated in the RTL and the SDC.
+     - ``flow`` bench (setup and hold slack at the slow and fast corners with
+       a 5 % derate); ``tests/ctrl_step_tb.sv`` checks that sequencer edges
+       are never closer than the multicycle exceptions assume
+     - run
    * - D9
      - The proof's ramps resolve the trip only to +-0.7 mV, too coarse for
        the 0.94 mV trip-agreement row.
      - minor
      - The trip search of the core benches resolves the trip to 0.0625 mV
-       through the real reference. The model bench is to use it.
-     - model bench
-     - not built (the search is built; the model is not)
+       through the real reference, and the model bench uses it at code 128.
+     - ``model`` bench (``model_trip``)
+     - run

@@ -210,3 +210,49 @@ noise bench of that time.
        vcm3) through a noiseless 1 GOhm resistor, which is far above the
        capacitors' impedance in the noise band. The gain to the latch now
        reads 31, 44 and 21 at tt, ss_cold and ff_hot.
+   * - comparator model
+     - In Verilator 5.046 every noise draw of the model was the same
+       +6.8 sigma (+2.03 mV at 0.3 mV rms). The gate optimization dropped the
+       seed that the noise generator's state was given in its declaration, so
+       the xorshift started at 0 and stayed there. A slow-ramp capture read
+       codes 1 to 2 low and 199 points more than one code off. Icarus also
+       rejected the generator's functions, which took the state as an inout
+       argument.
+     - The state is seeded in an initial block, and the generator functions
+       update the module's state directly. A capture test checks that the
+       decisions about the trip are spread by the noise.
+   * - model bench, repeat check
+     - The first repeat check counted points of a back-to-back capture more
+       than one code from the ideal code floor((vin - 0.2 V) / LSB). At
+       ss_cold it counted one point although no capture started with the
+       reference low, because the trip offset (0.42 LSB), the pulse-edge
+       error (0.40 LSB) and the lag of the reference behind the ramp of
+       codes (0.42 LSB) add to about 1.2 LSB.
+     - Each capture lane repeats its first capture after its last one, which
+       ends at code 0, and the check counts the points whose repeated code
+       is more than one code from the first.
+   * - controller power, first cut
+     - The first-cut controller drew 1.474 mW routed at 400 MHz, 1.2 V and
+       typical (sequential 1.060, clock tree 0.330, combinational 0.083 mW),
+       measured by the ``power`` bench's method on a flow run of that RTL.
+       34 registers ran on the 400 MHz clock. With the flow's default clock
+       buffers (buf_8 and buf_16) the same RTL drew 1.99 mW.
+     - The clock tree is built from sg13g2_buf_1 and buf_2. Only the tick
+       counter, the phase registers, start_seen, the duty-cycle position and
+       the pwm flop stay on the 400 MHz clock (17 registers). The sequencer
+       steps on a clock gated at tick 3, the start settings, pwm code and
+       events on a clock gated at a start and at tick 4, the 64-bit memory on
+       its own gate only when a bit is set or cleared, and the upper duty
+       count on a gate once every 16 cycles. The controller then drew
+       1.040 mW (sequential 0.608, clock tree 0.331, combinational 0.100 mW),
+       and the IP 1.675 mW at tt.
+   * - controller power, gated
+     - At 1.040 mW the controller was still above its 0.9 mW budget. The 17
+       registers on the 400 MHz clock drew 0.48 mW of it.
+     - The tick count is a 2-bit prescaler on the 400 MHz clock and a mod-5
+       count on a clock gated when the prescaler is at 3, and the duty-cycle
+       position shares the prescaler, so it restarts with the ticks at an
+       accepted start. Ten registers stay on the 400 MHz clock. The
+       controller draws 0.879 mW (sequential 0.436, clock tree 0.341,
+       combinational 0.102 mW), and the worst setup slack at the slow corner
+       fell from +0.278 to +0.060 ns.

@@ -1,13 +1,15 @@
 // skimpass pass sequencer and previous-state memory
 
 module skimpass_seq (
+    input  logic       clk,
+    input  logic       step,
     input  logic       gclk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic [6:0] points,
+    input  logic [5:0] last_point,
     input  logic [7:0] start_code,
-    input  logic [7:0] stop_code,
-    input  logic [7:0] wait_periods,
+    input  logic [7:0] stop,
+    input  logic [7:0] one_wait,
     input  logic       bit_in,
     output logic       busy,
     output logic       run_pwm,
@@ -24,10 +26,7 @@ module skimpass_seq (
 
     state_t      state;
     logic [5:0]  point;
-    logic [5:0]  last_point;
     logic [10:0] waits;
-    logic [7:0]  stop;
-    logic [7:0]  one_wait;
     logic        first_pass;
     logic [63:0] memory;
 
@@ -38,23 +37,40 @@ module skimpass_seq (
 
     logic        period_end;
     logic [10:0] long_wait;
+    logic        stored;
+    logic        store;
+    logic        clear;
+    logic        memory_clk;
 
     assign period_end = (point == last_point);
-    assign long_wait  = {wait_periods, 3'b000};
+    assign long_wait  = {one_wait, 3'b000};
     assign busy       = (state != IDLE);
     assign run_pwm    = (state == WAIT) || (state == PASS);
+
+    // clock the memory only at a step that sets a bit, or that clears it at a start. The gate
+    // opens only with step at tick 2, when the state it reads has been steady since tick 3.
+    assign stored = memory[prev_point];
+    assign store  = prev_valid && !stored && bit_in;
+    assign clear  = (state == IDLE) && start;
+
+    sg13g2_lgcp_1 memory_clock_gate (
+        .GCLK (memory_clk),
+        .CLK  (clk),
+        .GATE (step && (store || clear))
+    );
+
+    always_ff @(posedge memory_clk or negedge rst_n)
+        if (!rst_n)     memory <= 64'd0;
+        else if (clear) memory <= 64'd0;
+        else            memory[prev_point] <= 1'b1;
 
     // one edge a point, at tick 3: store the bit of the point before, then step to the point that starts
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             state       <= IDLE;
             point       <= 6'd0;
-            last_point  <= 6'd0;
             waits       <= 11'd0;
-            stop        <= 8'd0;
-            one_wait    <= 8'd0;
             first_pass  <= 1'b0;
-            memory      <= 64'd0;
             code        <= 8'd0;
             prev_valid  <= 1'b0;
             prev_point  <= 6'd0;
@@ -72,14 +88,13 @@ module skimpass_seq (
 
             // store the decision of the point before
             if (prev_valid) begin
-                if (!memory[prev_point] && bit_in) begin
-                    memory[prev_point] <= 1'b1;
+                if (store) begin
                     event_new   <= 1'b1;
                     event_point <= prev_point;
                     event_code  <= prev_code;
                     event_above <= prev_first;
                     event_below <= 1'b0;
-                end else if (memory[prev_point] && !bit_in && noise_count != 8'hff) begin
+                end else if (stored && !bit_in && noise_count != 8'hff) begin
                     noise_count <= noise_count + 8'd1;
                 end
             end
@@ -87,11 +102,7 @@ module skimpass_seq (
             case (state)
                 IDLE:
                     if (start) begin
-                        memory      <= 64'd0;
                         noise_count <= 8'd0;
-                        last_point  <= points[5:0] - 6'd1;
-                        stop        <= stop_code;
-                        one_wait    <= wait_periods;
                         code        <= start_code;
                         first_pass  <= 1'b1;
                         point       <= 6'd0;

@@ -13,6 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import proof, whole  # noqa: E402
 from tools import cosimlog, proofcheck, settle  # noqa: E402
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LSB = 0.8 / 256
+
 
 def proof_plot(run, out):
     """Draw vin, the three code levels and each stored bit of the proof at one corner."""
@@ -66,10 +69,90 @@ def step_plot(run, out):
     print(f"plots: wrote {out}")
 
 
+def read_rows(path, columns):
+    """Return the rows of a whitespace table with a # header, each of columns numbers."""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != columns:
+                raise ValueError(f"{path}: expected {columns} columns in {line.strip()!r}")
+            rows.append([float(field) for field in fields])
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
+def inl_plot(run, out):
+    """Draw the end-point INL of the model's slow-ramp captures at each corner."""
+    figure, axis = plt.subplots(figsize=(8, 4), dpi=100)
+    for corner in CORNERS:
+        rows = read_rows(Path(run) / corner / "inl.txt", 3)
+        axis.plot([row[0] for row in rows], [row[2] for row in rows], linewidth=1, label=corner)
+    axis.axhspan(-1, 1, color="tab:green", alpha=0.1, label="limit")
+    axis.set_xlim(0, 256)
+    axis.set_xlabel("code")
+    axis.set_ylabel("INL (LSB)")
+    axis.set_title("Model: end-point INL of 16 slow-ramp captures")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
+def sndr_plot(run, out):
+    """Draw the spectrum of the model's 64-point sine capture, codes at their mid-levels."""
+    import numpy
+
+    rows = read_rows(Path(run) / "capture" / "sine.txt", 3)
+    values = numpy.array([0.2 + LSB * (row[2] + 0.5) for row in rows])
+    count = len(values)
+    spectrum = numpy.abs(numpy.fft.rfft(values - values.mean())) * 2 / count
+    full_scale = 0.4
+    decibels = 20 * numpy.log10(numpy.maximum(spectrum, 1e-9) / full_scale)
+    figure, axis = plt.subplots(figsize=(8, 4), dpi=100)
+    axis.vlines(range(len(decibels)), -120, decibels, linewidth=2)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("bin (one period of 64 points)")
+    axis.set_ylabel("dBFS")
+    axis.set_title("Model: spectrum of a -1 dBFS sine capture, 7 cycles in 64 points")
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
+def offset_plot(run, out):
+    """Draw the histogram of the offset after storage over the mismatch seeds at each corner."""
+    figure, axis = plt.subplots(figsize=(8, 4), dpi=100)
+    for corner in CORNERS:
+        values = []
+        for log in sorted(Path(run).glob(f"{corner}_sample_*/command.log")):
+            found = [line.split("=")[1] for line in log.read_text().splitlines()
+                     if line.startswith("after_mv =")]
+            if len(found) != 1:
+                raise ValueError(f"{log} has no single after_mv line")
+            values.append(float(found[0]))
+        if not values:
+            raise ValueError(f"no offset samples at {corner} in {run}")
+        axis.hist(values, bins=12, alpha=0.5, label=f"{corner} ({len(values)} seeds)")
+    axis.set_xlabel("offset after storage (mV)")
+    axis.set_ylabel("seeds")
+    axis.set_title("Offset after storage, extracted core")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/skimpass/spec")
     proof_plot(run / "proof" / "tt", "doc/proof_tt.png")
     step_plot(run / "step" / "ss_cold", "doc/step_ss_cold.png")
+    inl_plot(run / "model", "doc/inl.png")
+    sndr_plot(run / "model" / "tt", "doc/sndr_tt.png")
+    offset_plot(run / "offset", "doc/offset.png")
     return 0
 
 

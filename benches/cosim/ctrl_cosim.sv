@@ -54,12 +54,12 @@ module ctrl_cosim (
 
     skimpass_ctrl ctrl (.*);
 
-    // log every event, each registered decision and the memory once the last pass is stored
+    // log every event, each decision as the sequencer takes it at tick 3, and the memory once the last pass is stored
     always @(posedge clk) begin
         if (event_valid)
             $fdisplay(log_file, "event %0.3f %0d %0d %0d %0d", $realtime, event_point, event_code, event_above, event_below);
         if (ctrl.tick == 5'd2 && busy)
-            $fdisplay(log_file, "bit %0.3f %0d", $realtime, ctrl.bit_q);
+            $fdisplay(log_file, "bit %0.3f %0d", $realtime, dout);
         if (ctrl.sequencer.state == 3'd3 && !swept) begin
             $fdisplay(log_file, "memory %0.3f %0d %b", $realtime, points, ctrl.sequencer.memory);
             swept = 1'b1;

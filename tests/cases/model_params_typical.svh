@@ -1,0 +1,7 @@
+// skimpass model parameters, typical test case
+`define SKIMPASS_MODEL_PARAMS \
+    .TAU1_NS(4000.0), .TAU2_NS(4000.0), .C2_OVER_C1(0.2), .EDGE_NS(0.004), .BOW_V(0.0002), .SHIFT_V(0.0001), \
+    .BUFFER_V(-0.0003), .BUFFER_GAIN(-0.001), \
+    .KICK_SMP_V('{0.00004, 0.00005, 0.00006, 0.00008, 0.00007, 0.00006}), \
+    .KICK_LATCH_V('{0.0002, 0.00022, 0.00025, 0.0003, 0.00028, 0.00026}), \
+    .OFFSET_V(0.0016), .NOISE_V(0.0003), .DELAY_NS(0.5)
