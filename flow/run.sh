@@ -16,6 +16,10 @@ for tool in yosys openroad klayout; do
     command -v "$tool" >/dev/null || { echo "flow: missing tool $tool"; exit 1; }
 done
 
+# Keep the flow's own make out of a calling make's job server: under make -j its
+# floorplan stage stopped after its first step with no error message
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run each stage with two threads and keep its output beside the results
 for stage in synth floorplan place cts route finish; do
     echo "flow: $stage"
