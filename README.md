@@ -28,22 +28,26 @@ cap_cmim poles near 40 kHz and buffered by a PMOS-input Miller amplifier.
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit deb63d9,
+Every figure below is from one clean-clone run of `.ci/run` on commit f3e89a8,
 which runs `signoff run signoff/core.toml` and `signoff run
-signoff/skimpass.toml`. The comparator core (scin to strongarm) is simulated
-from the capacitance-only extraction of its drawn layout in every row that uses
-it. The level shifters, bias and reference are simulated from their schematics
-with estimated wire loads. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold
-(1.08 V, 3.0 V, -40 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V,
-125 C, bcs). Rows still open are listed in `signoff/pending`.
+signoff/skimpass.toml`. Both end in `SIGNOFF PASS`. The comparator core (scin
+to strongarm) is simulated from the capacitance-only extraction of its drawn
+layout in every row that uses it. The level shifters, bias and reference are
+simulated from their schematics with estimated wire loads. The model rows come
+from the real-number model with its parameters from transistor runs at the same
+corner, and the controller rows from its RTL or its routed netlist. The corners
+are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, resistors and
+capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs). `signoff/pending` holds
+no open item.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | whole circuit with the controller, extracted core |
 | Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.0 ns | 6.0 ns | 6.25 ns | same runs |
 | Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.256 mV (mean +1.66) | 0.194 mV (mean +1.35) | 0.379 mV (mean +2.00) | extracted core |
 | Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 3.05 mV | 3.03 mV | 3.08 mV | extracted core |
 | Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.297 | 0.250 | 0.365 | extracted core, schematic buffer |
+| Noise, stretch (`noise_stretch`) | 0.35 mV rms | met | met | missed (0.365) | same runs |
 | Decision at 1 mV after full scale (`decision`, both configurations) | 2 ns | 0.50 ns | 0.72 ns | 0.38 ns | extracted core |
 | Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | extracted core |
 | Switch gate while vdd is absent (`startup`) | 0.3 V | 0.072 V | 0.086 V | 0.057 V | schematic |
@@ -51,9 +55,24 @@ with estimated wire loads. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold
 | One-code step settled to 1/4 LSB (`step`) | 30 us | 12.0 us | 19.2 us | 6.5 us | schematic |
 | Buffer phase margin (`stability`) | 60 deg | 70.4 | 73.9 | 64.8 | schematic |
 | Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | extracted core |
-| Power at tt (`power`) | 2.0 mW | analog share 0.636 mW (0.206 mW on vdd, 0.429 mW on vddh); the controller is not synthesized, so no total | | | whole circuit, extracted core; open |
+| Power at tt (`power`) | 2.0 mW | 1.515 mW: analog 0.636 (vdd 0.206, vddh 0.429), controller 0.879 | | | whole circuit with the extracted core, and the routed controller with the activity of a capture |
+| INL of a slow-ramp capture (`inl`) | 1 LSB | 0.48 | 0.79 | 0.48 | model |
+| Model trip against transistor trip at code 128 (`model_trip`) | 0.3 LSB | 0.014 | 0.055 | 0.077 | model against extracted core and schematic reference |
+| SNDR of a -1 dBFS sine capture (`sndr`, stretch) | 46 dB | 48.5 | 48.9 | 48.0 | model |
+| Points moved in a capture repeated after a full capture (project row `model_repeat`) | 0 | 0 | 0 | 0 | model |
+| Logic bench failures (`logic_bench`) | 0 | 0 | | | RTL and model in Verilator |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | RTL in Icarus |
+| Setup slack, worst of the slow and fast corners with 5 % derate (`flow_setup`) | 0 ns | +0.060 ns (slow) | | | routed controller |
+| Hold slack, same (`flow_hold`) | 0 ns | +0.067 ns (fast) | | | routed controller |
+| Route violations (`flow_route`) | 0 | 0 | | | routed controller |
 | Controller start case (project row `ctrl_start_case`) | 0 failures | 0 | | | RTL in Icarus |
 | Core DRC errors, LVS (`signoff/core.toml`) | 0, match | 0, match | | | drawn core |
+
+The planted faults are all caught: the refbuf Miller capacitor drawn 2 um
+wide fails `stability` (-5.6 deg), the preamplifier dummy on the tail track
+fails the core's LVS, R1 of the filter drawn ten times too long fails `inl`
+(10.6 LSB at ss_cold), and the memory's clock gate without its clear fails
+`logic_bench` (114 failures).
 
 The sign-off table labels the rows of `signoff/skimpass.toml` "on the
 schematic", because each of those benches also simulates schematic cells (the
@@ -74,7 +93,7 @@ of the measured trip. The trip found by the decision bench at codes 0, 128 and
 255 is 1.78, 1.59 and 1.41 mV at tt (1.47 to 1.09 mV at ss_cold, 2.03 to
 1.72 mV at ff_hot), and the proof's ramps give 1.4, 1.4 and 2.1 mV at their
 coarser 0.7 mV resolution. vref at the smp edges lies within 0.15, 0.43 and
-0.39 mV of the code level.
+0.41 mV of the code level.
 
 ![Proof capture at tt](doc/proof_tt.png)
 
@@ -82,7 +101,9 @@ The proof plot shows vin at the sampler (with the kicks of each track start)
 and the bit stored at each of the 16 points for the three preset codes. The
 step plot shows the reference settling from code 128 to 129 at ss_cold. Both
 are drawn by `make plots` (`tools/plots.py`) from the CI run above, with the
-extracted core.
+extracted core. The same command draws the model's INL and sine spectrum and
+the offset histogram, which `doc/datasheet.rst` shows with the model, the
+controller and the timing of a capture.
 
 ![Reference step at ss_cold](doc/step_ss_cold.png)
 
@@ -127,9 +148,11 @@ crossing, as `doc/crossings.rst` records.
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice
-with XSPICE and d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout with its
-Python module in `$PYTHON_EXE`, Python 3 with pytest and matplotlib (`.ci/run`
-installs both), and the sign-off command `signoff`. It judges every figure
+with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator 5, Magic, netgen,
+KLayout with its Python module in `$PYTHON_EXE`, the OpenROAD flow scripts
+under `$FLOW_HOME` (`/opt/orfs/flow` by default) with their Yosys and OpenROAD,
+OpenSTA (`sta`), Python 3 with pytest and matplotlib (`.ci/run` installs both),
+and the sign-off command `signoff`. It judges every figure
 against the locked limits in `signoff/skimpass.limits.toml` and
 `signoff/core.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -147,9 +170,16 @@ Draw the core and write `build/layout/core.gds`:
 make layout
 ```
 
-Run what CI runs (the Python tests, the drawn core's DRC, LVS, extraction and
-decision, and the whole sign-off at every corner, with mismatch and the planted
-faults):
+Take the controller through the stock flow to its routed design in
+`build/flow` (about 6 minutes on two cores):
+
+```
+make flow
+```
+
+Run what CI runs (the netlists, the layout, the flow and the Python tests side
+by side, then the drawn core's DRC, LVS, extraction and decision, and the whole
+sign-off at every corner, with mismatch and the planted faults):
 
 ```
 make test
@@ -172,9 +202,11 @@ make plots
 | `layout/` | Magic script of the core, its EXTBlock step and its picture |
 | `spice/` | upper levels: `core`, `reference`, `skimpass` |
 | `rtl/` | controller `skimpass_ctrl` in SystemVerilog |
+| `model/` | real-number model of the reference and the comparator around the controller, and its capture testbench |
+| `flow/` | the controller's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks, command benches and the d_cosim wrapper of the controller |
 | `tools/` | measurements that the benches use (aperture, settling, decisions, trip search, noise sum) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `doc/` | design review, design failures and crossings |
+| `doc/` | datasheet, design review, design failures and crossings |
