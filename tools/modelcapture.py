@@ -1,14 +1,4 @@
-"""Captures of the real-number model in Verilator.
-
-The INL figure is the end-point INL of a slow-ramp capture. The transition
-level T(k) of each code is found by the ramp-histogram method: the samples are
-spread evenly in vin, so T(k) is the lowest vin plus the sample spacing times
-the number of samples whose code is below k. A straight line is drawn through
-T(1) and T(255), its step (T(255) - T(1)) / 254 is the end-point LSB, and the
-INL of code k is (T(k) - line(k)) in end-point LSB. The figure is the largest
-magnitude over codes 1 to 255, and a positive INL means a transition above the
-line.
-"""
+"""Captures of the real-number model in Verilator."""
 
 import cmath
 import math
@@ -500,7 +490,11 @@ def transition_levels(vins, codes, spacing):
 
 
 def endpoint_inl(levels):
-    """Return (INL of codes 1 to 255 in end-point LSB, largest magnitude)."""
+    """Return (INL of codes 1 to 255 in end-point LSB, largest magnitude).
+
+    The line runs through T(1) and T(255), and its step (T(255) - T(1)) / 254 is
+    the end-point LSB. A positive INL means a transition above the line.
+    """
     if len(levels) != 255:
         raise ValueError("need the 255 transitions of codes 1 to 255")
     step = (levels[-1] - levels[0]) / 254
