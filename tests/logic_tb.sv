@@ -116,6 +116,12 @@ module logic_tb;
         $display("logic_tb: %s checked, %0d failures so far", label, failures);
     endtask
 
+    // drive a point above full scale, so it turns at the first pass, or below it, so it never turns
+    task automatic drive_point(input integer point, input logic turns, inout integer wanted [64]);
+        wanted[point] = turns ? 300 : -1;
+        pattern[point] = turns ? 1.02 : 0.18;
+    endtask
+
     // a known waveform: codes across the range, the last point one code above the first
     task automatic known_waveform(output integer wanted [64]);
         integer list [16] = '{200, 0, 255, 37, 128, 129, 127, 5, 250, 64, 190, 1, 254, 100, 300, 201};
@@ -165,19 +171,15 @@ module logic_tb;
         start_code = 8'd255;
         stop_code = 8'd250;
         wait_periods = 8'd1;
-        for (int point = 0; point < 64; point++) begin
-            wanted[point] = (point % 2 == 0) ? 300 : -1;
-            pattern[point] = (point % 2 == 0) ? 1.02 : 0.18;
-        end
+        for (int point = 0; point < 64; point++)
+            drive_point(point, (point % 2 == 0), wanted);
         begin_capture();
         finish_capture(2000);
         check_codes("memory pattern", wanted);
 
         // memory cleared at a start: the inverse pattern must read back inverted
-        for (int point = 0; point < 64; point++) begin
-            wanted[point] = (point % 2 == 1) ? 300 : -1;
-            pattern[point] = (point % 2 == 1) ? 1.02 : 0.18;
-        end
+        for (int point = 0; point < 64; point++)
+            drive_point(point, (point % 2 == 1), wanted);
         begin_capture();
         finish_capture(2000);
         check_codes("memory cleared", wanted);
@@ -187,10 +189,8 @@ module logic_tb;
         start_code = 8'd255;
         stop_code = 8'd250;
         wait_periods = 8'd0;
-        for (int point = 0; point < 8; point++) begin
-            wanted[point] = (point < 4) ? 300 : -1;
-            pattern[point] = (point < 4) ? 1.02 : 0.18;
-        end
+        for (int point = 0; point < 8; point++)
+            drive_point(point, (point < 4), wanted);
         begin_capture();
         began = first_point;
         finish_capture(200);
