@@ -2,9 +2,12 @@
 
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-CELLS := scin lshv preamp oos strongarm bias refinv reffilt refbuf
+CELLS := scin lshv preamp oos strongarm bias pwmdrv refinv reffilt refbuf
 CORE_CELLS := scin preamp oos strongarm
-NETLISTS := $(CELLS:%=build/cells/%.spice) build/core/core.spice
+REFERENCE_CELLS := pwmdrv refinv reffilt refbuf
+NETLISTS := $(CELLS:%=build/cells/%.spice) build/core/core.spice build/reference/reference.spice
+LAYOUT_CELLS := core reference bias lshv
+NO_RESISTOR_CELLS := lshv
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
 .PHONY: all build netlist rtl proof test pytest plots clean crossings flow
@@ -29,19 +32,25 @@ build/core/core.spice: $(CORE_CELLS:%=build/cells/%.spice) spice/core.spice
 	@mkdir -p build/core
 	cat $^ > $@
 
-# Draw the comparator core in Magic, then add EXTBlock over its rppd bodies
+# Assemble the reference's schematic the same way
+build/reference/reference.spice: $(REFERENCE_CELLS:%=build/cells/%.spice) spice/reference.spice
+	@mkdir -p build/reference
+	cat $^ > $@
+
+# Draw each analog cell in Magic, then mark its resistor bodies for LVS
 .PHONY: layout
-layout: build/layout/core.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
-	@rm -rf build/layout/magic && mkdir -p build/layout
-	LAYOUT_OUT=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
-		> build/layout/magic.log 2>&1 </dev/null
-	@grep -q '^core box' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/magic/core.gds $@
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@rm -rf build/layout/magic_$* && mkdir -p build/layout
+	LAYOUT_OUT=build/layout/magic_$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+		> build/layout/$*.log 2>&1 </dev/null
+	@grep -q '^$* box' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(if $(filter $*,$(NO_RESISTOR_CELLS)),--no-resistors) \
+		build/layout/magic_$*/$*.gds $@
 
 # Compile the controller for ngspice d_cosim
 build/rtl/ctrl_cosim.vvp: benches/cosim/ctrl_cosim.sv $(RTL)

@@ -1,6 +1,5 @@
 reference ripple at code 128
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/reference.spice
 
 * supplies and bench rails
 vd vdd 0 {vdd}
@@ -20,7 +19,7 @@ xbias ibias vbn vbp vcm vcm2 vcm3 vdd vddh 0 bias
 vpat pat 0 pulse(0 {vdd} 10n 50p 50p 19.95n 40n)
 xdrv pwm pat vdd 0 sg13g2_buf_4
 
-xref pwm vrefh vrefl vbp vref vddh 0 reference
+xref pwm vrefh vrefl vbp vref vdd vddh 0 reference
 
 * load both sampling capacitors behind closed switches
 xswp topp vddh vref 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1

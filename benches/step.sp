@@ -1,6 +1,5 @@
 reference step from code 128 to code 129
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/reference.spice
 
 * supplies and bench rails
 vd vdd 0 {vdd}
@@ -25,7 +24,7 @@ vextra extra 0 pulse({vdd} 0 {tswitch+19.5n} 50p 50p 2.95n 640n)
 xgate merged pat extra vdd 0 sg13g2_and2_1
 xdrv pwm merged vdd 0 sg13g2_buf_4
 
-xref pwm vrefh vrefl vbp vref vddh 0 reference
+xref pwm vrefh vrefl vbp vref vdd vddh 0 reference
 
 * load both sampling capacitors behind closed switches
 xswp topp vddh vref 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1

@@ -6,7 +6,7 @@
 xbias ibias vbn vbp_h vcm vcm2 vcm3 vdd vddh vss bias
 
 * duty-cycle reference
-xref pwm vrefh vrefl vbp_h vref vddh vss reference
+xref pwm vrefh vrefl vbp_h vref vdd vddh vss reference
 
 * switch drive
 xls_ph1 ph1 ph1_h vdd vddh vss lshv
