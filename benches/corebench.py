@@ -139,18 +139,55 @@ xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2"""
     return deck_text(title, settings, vin_lines, reference, phases, analysis, extra)
 
 
+# kinds of the points that follow a search
+LEVEL, PROBE, AIMED = "level", "probe", "aimed"
+# sample-and-hold window that closes at an edge
+EDGE_HOLD_NS = 0.5
+
+
+def hold_lines(name, moments):
+    """Return a lossless sample-and-hold of vref that closes at each moment (ns).
+
+    It tracks vref for EDGE_HOLD_NS before each moment and holds it after; the
+    1 nS floor gives the held node a path for the operating point.
+    """
+    rows = [(0.0, 0)]
+    for moment in moments:
+        rows += [(moment - EDGE_HOLD_NS - 0.01, 0), (moment - EDGE_HOLD_NS, 1), (moment - 0.01, 1),
+                 (moment, 0)]
+    body = " ".join(f"{moment:.4f}n {value}" for moment, value in rows)
+    return (f"b{name} 0 {name} i = (10m * v({name}_gate) + 1n) * (v(vref) - v({name}))\n"
+            f"c{name} {name} 0 1p\n"
+            f"v{name}_gate {name}_gate 0 pwl({body})\n")
+
+
 def search_lines(steps, captures, points, vdd, after=()):
     """Return the bench source of vin: a successive approximation, then an optional pattern.
 
     The search runs in vin - vref, with vref held at each point's quiet tick.
     Point LEAD_POINTS + k is decided at SEARCH_GUESS + x_k, with x_0 = 0 and x_k
     one step of steps[k - 1] below x_(k-1) after a 1 and above it after a 0.
-    Each decision is read by a flip-flop at the next point's start. after lists
-    (relative, volts) for the points that follow the captures: a relative point
-    sits volts from SEARCH_GUESS + x_captures, the other at volts.
+    Each decision is read by a flip-flop at the next point's start.
+
+    after lists (kind, volts) for the points that follow the captures. A level
+    point sits at volts. A probe sits volts from SEARCH_GUESS + x_captures above
+    the quiet vref of the last search point: the hold stops after the search,
+    so the level is absolute and no kick on vref reaches vin. An aimed point
+    repeats the probe two points before it, moved by the difference between the
+    effective vref (the mean at the smp and latch edges) of that probe and of
+    the last search point. Both follow the same history, so the aimed point
+    meets its overdrive at the edges although vref still carries the residual
+    of the full-scale point before it.
     """
     if not 1 <= captures <= len(steps):
         raise ValueError("captures must lie between 1 and the number of steps")
+    kinds = [kind for kind, _ in after]
+    if any(kind not in (LEVEL, PROBE, AIMED) for kind in kinds):
+        raise ValueError(f"unknown point kind in {kinds}")
+    for index, kind in enumerate(kinds):
+        if kind == AIMED and (index < 2 or kinds[index - 2] != PROBE
+                              or after[index - 2][1] != after[index][1]):
+            raise ValueError(f"aimed point {index} has no probe of its overdrive two points before")
     ticks = [point_ns(LEAD_POINTS + k) + CAPTURE_NS for k in range(1, captures + 1)]
     clocks = "\n".join(f"vsearch_clk{k} search_clk{k} 0 pwl(0 0 {moment:.4f}n 0 {moment + 0.01:.4f}n 1)"
                        for k, moment in enumerate(ticks, 1))
@@ -165,18 +202,31 @@ def search_lines(steps, captures, points, vdd, after=()):
                        for k in range(1, captures + 1))
     searched = f"(v(search_held) + {SEARCH_GUESS:.9g} + {terms})"
     windows = []
-    for point in range(points):
+    for point in range(min(points, LEAD_POINTS + captures)):
         begin, end = point_ns(point, QUIET_TICK - 0.4), point_ns(point, QUIET_TICK)
         windows += [(begin - 0.1, 0), (begin, 1), (end, 1), (end + 0.1, 0)]
     gate = "0 1 0.5n 1 0.6n 0 " + " ".join(f"{moment:.4f}n {value}" for moment, value in windows)
     if after:
         first = LEAD_POINTS + captures
-        weights = [1.0] + [1.0 if relative else 0.0 for relative, _ in after]
+        weights = [1.0] + [0.0 if kind == LEVEL else 1.0 for kind, _ in after]
         offsets = [0.0] + [volts for _, volts in after]
         moments = [point_ns(first + index) + CAPTURE_NS for index in range(len(after))]
+        last = first - 1
         shaping = (f"vsearch_weight search_weight 0 pwl({pwl_steps(moments, weights)})\n"
-                   f"vsearch_pattern search_pattern 0 pwl({pwl_steps(moments, offsets)})\n")
+                   f"vsearch_pattern search_pattern 0 pwl({pwl_steps(moments, offsets)})\n"
+                   + hold_lines("search_last_smp", [smp_edge_ns(last)])
+                   + hold_lines("search_last_latch", [latch_edge_ns(last)]))
         expression = f"v(search_weight) * {searched} + v(search_pattern)"
+        for index, kind in enumerate(kinds):
+            if kind != AIMED:
+                continue
+            probe = first + index - 2
+            selects = [1.0 if position == index else 0.0 for position in range(len(after))]
+            shaping += (hold_lines(f"search_probe{index}_smp", [smp_edge_ns(probe)])
+                        + hold_lines(f"search_probe{index}_latch", [latch_edge_ns(probe)])
+                        + f"vsearch_aim{index} search_aim{index} 0 pwl({pwl_steps(moments, [0.0] + selects)})\n")
+            expression += (f" + v(search_aim{index}) * 0.5 * (v(search_probe{index}_smp) + "
+                           f"v(search_probe{index}_latch) - v(search_last_smp) - v(search_last_latch))")
     else:
         shaping = ""
         expression = searched
@@ -229,10 +279,28 @@ class Search:
         quiet = [point_ns(point, QUIET_TICK) * 1e-9 for point in range(points)]
         self.vref = [decide.value_at(times, vref, moment) for moment in quiet]
         self.vin = [decide.value_at(times, vin, moment) for moment in quiet]
+        self.vref_smp = [decide.value_at(times, vref, smp_edge_ns(point) * 1e-9) for point in range(points)]
+        self.vref_latch = [decide.value_at(times, vref, latch_edge_ns(point) * 1e-9)
+                           for point in range(points)]
         self.cpu = 0.0
 
     def difference(self, point):
         return self.vin[point] - self.vref[point]
+
+    def effective(self, point):
+        """Return vin - vref with vref the mean at the smp and latch edges, the two instants
+        that the cross-coupled input averages."""
+        return self.vin[point] - 0.5 * (self.vref_smp[point] + self.vref_latch[point])
+
+    def effective_trip(self, decisions):
+        """Return the trip (V) in the effective difference, from the first decisions."""
+        points = range(LEAD_POINTS, LEAD_POINTS + decisions)
+        bits = [self.registered.get(point) for point in points]
+        try:
+            return tripsearch.trip([self.effective(point) for point in points], bits,
+                                   BRACKET_TOLERANCE)
+        except ValueError as error:
+            raise whole.SimulationError(f"effective trip in {self.folder}: {error}")
 
     def late(self, decisions):
         """Return the search points whose decision was not settled within the window."""

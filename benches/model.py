@@ -22,7 +22,10 @@ except ImportError as error:
     CAPTURE_MISSING = str(error)
 
 CODES = (0, 8, 16, 128, 240, 255)
+# The comparator's offset and delay come from the search at TRIP_CODE. The trip row compares the
+# model with the transistors at codes that neither that search nor the level fit uses.
 TRIP_CODE = 128
+COMPARE_CODES = (64, 192)
 LSB = reffit.SWING / 256
 WORKERS = 4
 SMP_TICK = corebench.PHASES["smp"][1]
@@ -40,6 +43,8 @@ STEP_AT_NS = 200.0
 # 60 us is about six time constants of the slow pole at ss_cold.
 STEP_STOP_US = 60.0
 STEP_SAMPLES = 400
+# the plates of C1 and C2 in the flat extraction of the reference
+FILTER_NETS = ("xfilt_mid", "filtered")
 # An rms misfit above 0.1 % of the step means that the filter no longer acts as two RC poles.
 FIT_LIMIT = 1e-3
 
@@ -83,13 +88,25 @@ def trip_run(settings, folder):
     absolute = reffit.mean(quiet) + trip
 
     # judge the 1 mV points after full-scale decisions
-    errors, delay = decision.judge(search, TRIP_CODE, decision.PATTERNS[TRIP_CODE], trip)
+    errors, delay = decision.judge(search, TRIP_CODE, decision.PATTERNS[TRIP_CODE],
+                                   search.effective_trip(len(corebench.SEARCH_STEPS)))
     if errors or delay is None:
         raise whole.SimulationError(f"{folder}: {errors} wrong or unresolved decisions, so no delay")
     print(f"model: code {TRIP_CODE} trip {trip * 1e3:+.4f} mV against vref at tick {corebench.QUIET_TICK}, "
           f"{absolute * 1e3:.4f} mV in vin, offset {offset * 1e3:+.4f} mV against the smp and latch "
           f"edges, delay {delay:.4f} ns", flush=True)
     return {"trip": absolute, "offset": offset, "delay": delay, "cpu": search.cpu}
+
+
+def compare_run(settings, folder, code):
+    """Return the transistor trip (absolute vin) at a compared code and the CPU time."""
+    search = corebench.search_run(settings, folder, code)
+    trip = corebench.report(search, f"model: code {code}")
+    points = range(corebench.LEAD_POINTS, corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS))
+    absolute = reffit.mean([search.vref[point] for point in points]) + trip
+    print(f"model: code {code} trip {trip * 1e3:+.4f} mV against vref at tick {corebench.QUIET_TICK}, "
+          f"{absolute * 1e3:.4f} mV in vin", flush=True)
+    return {"code": code, "trip": absolute, "cpu": search.cpu}
 
 
 def level_deck(settings, code):
@@ -143,7 +160,7 @@ xbias ibias vbn vbp vcm vcm2 vcm3 vdd vddh 0 bias
 * pwm held high, then low from {STEP_AT_NS:g} ns, through a kit buffer
 vpwm pwm_r 0 pwl(0 {vdd} {STEP_AT_NS:g}n {vdd} {STEP_AT_NS + 0.05:g}n 0)
 xdrv pwm pwm_r vdd 0 sg13g2_buf_4
-xref pwm vrefh vrefl vbp vref vddh 0 reference
+xref pwm vrefh vrefl vbp vref vdd vddh 0 reference
 
 * both sampling capacitors behind closed switches
 xswp topp vddh vref 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -162,11 +179,17 @@ wrdata step.txt {saves}
 
 
 def capacitor_ratio(settings):
-    """Return C2/C1 from the reffilt that the runs simulate."""
-    for path in (Path(settings["SIGNOFF_NETLIST"]), whole.ROOT / "build" / "cells" / "reffilt.spice"):
-        if path.exists() and "reffilt" in spicenet.subcircuits(path.read_text()):
-            return polefit.capacitor_ratio(path.read_text())
-    raise whole.SimulationError("no netlist defines reffilt (run make netlist)")
+    """Return C2/C1 from the filter that the runs simulate: the leaf cell, or the flat reference."""
+    text = Path(settings["SIGNOFF_NETLIST"]).read_text()
+    cells = spicenet.subcircuits(text)
+    try:
+        if "reffilt" in cells:
+            return polefit.capacitor_ratio(text)
+        if "reference" in cells:
+            return polefit.capacitor_ratio(text, "reference", FILTER_NETS)
+    except ValueError as error:
+        raise whole.SimulationError(f"filter capacitors: {error}")
+    raise whole.SimulationError("the netlist defines neither reffilt nor reference")
 
 
 def step_run(settings, folder):
@@ -241,13 +264,17 @@ def main():
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         trip = pool.submit(trip_run, settings, run_dir / "trip")
+        compared = [pool.submit(compare_run, settings, run_dir / f"trip_{code}", code)
+                    for code in COMPARE_CODES]
         levels = [pool.submit(level_run, settings, run_dir / f"level_{code}", code) for code in CODES]
         noise_total = pool.submit(noise_run, settings, run_dir / "noise")
         step = pool.submit(step_run, settings, run_dir / "step")
         trip, step, noise_total = trip.result(), step.result(), noise_total.result()
         levels = [future.result() for future in levels]
+        compared = [future.result() for future in compared]
     terms = [found for found, _ in levels]
-    cpu = trip["cpu"] + step["cpu"] + sum(seconds for _, seconds in levels)
+    cpu = (trip["cpu"] + step["cpu"] + sum(seconds for _, seconds in levels)
+           + sum(found["cpu"] for found in compared))
     print(f"model: block runs took {cpu:.1f} s of CPU besides the noise runs, "
           f"{time.monotonic() - started:.1f} s elapsed", flush=True)
 
@@ -282,25 +309,33 @@ def main():
     print(f"model: wrote {params}", flush=True)
 
     # run the model captures
-    harness = timed("model build", modelcapture.build, params, run_dir / "capture")
-    found = timed(f"model trip at code {TRIP_CODE}", modelcapture.trip, harness, code=TRIP_CODE)
-    model_trip = finite("trip", found.trip)
+    harness = timed("model build", modelcapture.build, params, run_dir / "capture",
+                    trip_codes=COMPARE_CODES)
+    model_trips = [finite("trip", timed(f"model trip at code {found['code']}", modelcapture.trip,
+                                        harness, code=found["code"]).trip)
+                   for found in compared]
+    errors = [abs(model - found["trip"]) / LSB for model, found in zip(model_trips, compared)]
     linearity = timed("slow-ramp captures", modelcapture.inl, harness)
     sndr = finite("sndr", timed("sine capture", modelcapture.sndr, harness))
     inl = finite("inl_lsb", linearity.inl_lsb)
+    dnl = finite("dnl_lsb", linearity.dnl_lsb)
     repeats = linearity.repeat_errors
     if isinstance(repeats, bool) or not isinstance(repeats, int) or repeats < 0:
         raise whole.SimulationError(f"the model capture returned repeat_errors = {repeats!r}")
     print(f"model: {len(linearity.captures)} slow-ramp captures back to back")
-    rows = [f"{code} {level:.6f} {value:+.4f}" for code, (level, value)
-            in enumerate(zip(linearity.transitions, linearity.inl), 1)]
-    (run_dir / "inl.txt").write_text("# code transition_v inl_lsb\n" + "\n".join(rows) + "\n")
+    widths = linearity.dnl + [math.nan]
+    rows = [f"{code} {level:.6f} {value:+.4f} {width:+.4f}" for code, (level, value, width)
+            in enumerate(zip(linearity.transitions, linearity.inl, widths), 1)]
+    (run_dir / "inl.txt").write_text("# code transition_v inl_lsb dnl_lsb\n" + "\n".join(rows) + "\n")
 
     # print the figures
-    print(f"transistor_trip_mv = {trip['trip'] * 1e3:.4f}")
-    print(f"model_trip_mv = {model_trip * 1e3:.4f}")
-    print(f"trip_error_lsb = {abs(model_trip - trip['trip']) / LSB:.4f}")
+    for found, model, error in zip(compared, model_trips, errors):
+        print(f"transistor_trip_{found['code']}_mv = {found['trip'] * 1e3:.4f}")
+        print(f"model_trip_{found['code']}_mv = {model * 1e3:.4f}")
+        print(f"trip_error_{found['code']}_lsb = {error:.4f}")
+    print(f"trip_error_lsb = {max(errors):.4f}")
     print(f"inl_lsb = {inl:.4f}")
+    print(f"dnl_lsb = {dnl:.4f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"repeat_errors = {repeats}")
     print(f"tau1_us = {step['tau1'] * 1e6:.4f}")

@@ -16,10 +16,9 @@ RESET_RELEASE_NS = 3.75
 # first clock edge after the reset release: tick 0 of point 0 starts here
 FIRST_EDGE_NS = 5.0
 
-# cells below the skimpass level that a core-only netlist leaves out
-LEAF_CELLS = ["bias", "lshv", "refinv", "reffilt", "refbuf"]
-UPPER_LEVELS = {"reference": ROOT / "spice" / "reference.spice",
-                "skimpass": ROOT / "spice" / "skimpass.spice"}
+# cells of the skimpass level, each drawn and taken from the sign-off netlist
+DRAWN_CELLS = ["core", "reference", "bias", "lshv"]
+UPPER_LEVELS = {"skimpass": ROOT / "spice" / "skimpass.spice"}
 
 
 class SimulationError(RuntimeError):
@@ -39,22 +38,24 @@ def environment():
 
 
 def netlist_includes(settings):
-    """Return the .include lines: the sign-off netlist, then whatever it lacks.
+    """Return the .include lines: the sign-off netlist, then the upper level.
 
-    The sign-off netlist must define core. Nothing else that is included may,
-    because ngspice would silently simulate the first definition.
+    The sign-off netlist must define every drawn cell, and nothing else that is
+    included may, because ngspice would silently simulate the first definition.
     """
     netlist = Path(settings["SIGNOFF_NETLIST"])
     names = spicenet.defined_names(netlist)
-    if "core" not in names:
-        raise SimulationError(f"{netlist} defines no subcircuit core")
-    files = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in LEAF_CELLS if cell not in names]
-    files += [path for name, path in UPPER_LEVELS.items() if name not in names]
+    missing = [cell for cell in DRAWN_CELLS if cell not in names]
+    if missing:
+        raise SimulationError(f"{netlist} defines no subcircuit {', '.join(missing)}")
+    files = [path for name, path in UPPER_LEVELS.items() if name not in names]
     for path in files:
         if not path.exists():
-            raise SimulationError(f"{path} is missing (run make netlist)")
-        if "core" in spicenet.defined_names(path):
-            raise SimulationError(f"{path} defines core, which would hide the netlist's own")
+            raise SimulationError(f"{path} is missing")
+        hidden = spicenet.defined_names(path) & set(DRAWN_CELLS)
+        if hidden:
+            raise SimulationError(f"{path} defines {', '.join(sorted(hidden))}, which would hide "
+                                  "the netlist's own")
     return "\n".join(f".include {path}" for path in [netlist] + files)
 
 

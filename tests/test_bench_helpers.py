@@ -42,31 +42,62 @@ def test_search_reads_each_decision_before_the_next_track():
     assert "search_a7" not in text
 
 
-def test_vref_is_held_at_each_quiet_tick():
-    text = corebench.search_lines(corebench.SEARCH_STEPS, 6, 8, 1.2)
+def test_vref_is_held_at_each_quiet_tick_of_the_search_alone():
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 6, 9, 1.2)
     gate = pwl(text, "vsearch_gate")
-    for point in range(8):
+    for point in range(corebench.LEAD_POINTS + 6):
         quiet = corebench.point_ns(point, corebench.QUIET_TICK)
         assert value_at(gate, quiet - 0.5) == pytest.approx(1.0)
         assert value_at(gate, quiet + 0.2) == pytest.approx(0.0)
         # open through the smp edge and the decision
         assert value_at(gate, corebench.smp_edge_ns(point)) == pytest.approx(0.0)
         assert value_at(gate, corebench.latch_edge_ns(point)) == pytest.approx(0.0)
+    # the hold keeps the last search point's vref through the points that follow
+    for point in (7, 8):
+        assert value_at(gate, corebench.point_ns(point, corebench.QUIET_TICK) - 0.2) == pytest.approx(0.0)
+
+
+LEVEL, PROBE, AIMED = corebench.LEVEL, corebench.PROBE, corebench.AIMED
 
 
 def test_pattern_follows_the_search():
-    after = [(False, 1.0), (True, -0.001)]
-    text = corebench.search_lines(corebench.SEARCH_STEPS, 7, 10, 1.2, after)
+    print("corebench: a probe and its aimed repeat follow the search at an absolute level")
+    after = [(LEVEL, 1.0), (PROBE, -0.001), (LEVEL, 1.0), (AIMED, -0.001)]
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 7, 12, 1.2, after)
     weight = pwl(text, "vsearch_weight")
     pattern = pwl(text, "vsearch_pattern")
+    aim = pwl(text, "vsearch_aim3")
     first = corebench.LEAD_POINTS + 7
-    middle = [corebench.point_ns(first + index, corebench.QUIET_TICK) for index in range(2)]
-    assert [value_at(weight, moment) for moment in middle] == pytest.approx([0.0, 1.0])
-    assert [value_at(pattern, moment) for moment in middle] == pytest.approx([1.0, -0.001])
+    middle = [corebench.point_ns(first + index, corebench.QUIET_TICK) for index in range(4)]
+    assert [value_at(weight, moment) for moment in middle] == pytest.approx([0.0, 1.0, 0.0, 1.0])
+    assert [value_at(pattern, moment) for moment in middle] == pytest.approx([1.0, -0.001, 1.0, -0.001])
+    assert [value_at(aim, moment) for moment in middle] == pytest.approx([0.0, 0.0, 0.0, 1.0])
     assert value_at(weight, corebench.point_ns(first - 1, 13)) == pytest.approx(1.0)
     assert value_at(pattern, corebench.point_ns(first - 1, 13)) == pytest.approx(0.0)
+
+    # the holds close at the smp and latch edges of the last search point and of the probe
+    for name, edge in [("vsearch_last_smp_gate", corebench.smp_edge_ns(first - 1)),
+                       ("vsearch_last_latch_gate", corebench.latch_edge_ns(first - 1)),
+                       ("vsearch_probe3_smp_gate", corebench.smp_edge_ns(first + 1)),
+                       ("vsearch_probe3_latch_gate", corebench.latch_edge_ns(first + 1))]:
+        gate = pwl(text, name)
+        assert value_at(gate, edge - 0.2) == pytest.approx(1.0)
+        assert value_at(gate, edge + 0.01) == pytest.approx(0.0)
+        assert value_at(gate, edge - 1.0) == pytest.approx(0.0)
+    assert ("v(search_aim3) * 0.5 * (v(search_probe3_smp) + v(search_probe3_latch) - "
+            "v(search_last_smp) - v(search_last_latch))") in text
+
+
+def test_bad_patterns_fail():
     with pytest.raises(ValueError):
         corebench.search_lines(corebench.SEARCH_STEPS, 8, 10, 1.2)
+    with pytest.raises(ValueError, match="no probe"):
+        corebench.search_lines(corebench.SEARCH_STEPS, 7, 10, 1.2, [(LEVEL, 1.0), (AIMED, -0.001)])
+    with pytest.raises(ValueError, match="no probe"):
+        corebench.search_lines(corebench.SEARCH_STEPS, 7, 12, 1.2,
+                               [(LEVEL, 1.0), (PROBE, 0.001), (LEVEL, 1.0), (AIMED, -0.001)])
+    with pytest.raises(ValueError, match="unknown"):
+        corebench.search_lines(corebench.SEARCH_STEPS, 7, 9, 1.2, [(True, 0.001)])
 
 
 def synthetic_run(trip, vref, points, vdd=1.2, kick=0.0, slow=()):
@@ -108,6 +139,11 @@ def test_search_measures_the_trip_against_quiet_vref(trip):
     search = corebench.Search("synthetic", 128, times, latch, dout, vref, vin, 1.2, points, registered)
     assert search.vref[1] == pytest.approx(0.598)
     assert search.trip(len(corebench.SEARCH_STEPS)) == pytest.approx(trip, abs=0.00004)
+    # the kick from tick 16 on reaches the latch edge but not the smp edge, so the effective
+    # trip sits half the kick below the quiet one
+    effective = search.effective_trip(len(corebench.SEARCH_STEPS))
+    assert effective == pytest.approx(trip - 0.001, abs=0.00004)
+    assert search.effective(1) == pytest.approx(search.difference(1) - 0.001, abs=1e-9)
 
 
 def test_late_decision_counts_as_read_and_is_listed():
@@ -145,31 +181,26 @@ def write_netlist(path, names):
     return {"SIGNOFF_NETLIST": str(path)}
 
 
-def test_core_only_netlist_gets_the_other_cells(tmp_path, monkeypatch):
-    print("whole: a netlist of the core alone gets the leaf cells and upper levels")
-    cells = tmp_path / "build" / "cells"
-    cells.mkdir(parents=True)
-    for name in whole.LEAF_CELLS:
-        (cells / f"{name}.spice").write_text(f".subckt {name} a\n.ends\n")
-    monkeypatch.setattr(whole, "ROOT", tmp_path)
-    lines = whole.netlist_includes(write_netlist(tmp_path / "core.spice", ["core"])).splitlines()
-    assert lines[0] == f".include {tmp_path / 'core.spice'}"
-    assert len(lines) == 1 + len(whole.LEAF_CELLS) + len(whole.UPPER_LEVELS)
-    every = whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
-    assert len(every.splitlines()) == 1 + len(whole.UPPER_LEVELS)
+def test_netlist_of_every_drawn_cell_gets_the_upper_level(tmp_path):
+    print("whole: a netlist of the drawn cells gets the skimpass level alone")
+    lines = whole.netlist_includes(write_netlist(tmp_path / "all.spice", whole.DRAWN_CELLS)).splitlines()
+    assert lines == [f".include {tmp_path / 'all.spice'}",
+                     f".include {whole.UPPER_LEVELS['skimpass']}"]
 
 
-def test_netlist_without_core_or_with_a_second_core_fails(tmp_path, monkeypatch):
+def test_netlist_missing_a_drawn_cell_or_hidden_by_a_copy_fails(tmp_path, monkeypatch):
     with pytest.raises(whole.SimulationError, match="defines no subcircuit core"):
-        whole.netlist_includes(write_netlist(tmp_path / "bias.spice", ["bias"]))
+        whole.netlist_includes(write_netlist(tmp_path / "bias.spice", ["bias", "reference", "lshv"]))
+    with pytest.raises(whole.SimulationError, match="defines no subcircuit reference"):
+        whole.netlist_includes(write_netlist(tmp_path / "core.spice", ["core", "bias", "lshv"]))
     second = tmp_path / "upper.spice"
-    second.write_text(".subckt core a\n.ends\n.subckt skimpass a\n.ends\n")
+    second.write_text(".subckt reference a\n.ends\n.subckt skimpass a\n.ends\n")
     monkeypatch.setattr(whole, "UPPER_LEVELS", {"skimpass": second})
     with pytest.raises(whole.SimulationError, match="hide"):
-        whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
+        whole.netlist_includes(write_netlist(tmp_path / "all.spice", whole.DRAWN_CELLS))
     monkeypatch.setattr(whole, "UPPER_LEVELS", {"skimpass": tmp_path / "absent.spice"})
     with pytest.raises(whole.SimulationError, match="missing"):
-        whole.netlist_includes(write_netlist(tmp_path / "all.spice", ["core"] + whole.LEAF_CELLS))
+        whole.netlist_includes(write_netlist(tmp_path / "all.spice", whole.DRAWN_CELLS))
 
 
 def test_real_upper_levels_define_no_core():

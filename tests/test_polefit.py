@@ -113,3 +113,22 @@ def test_capacitor_ratio_from_the_netlist():
         polefit.capacitor_ratio(flipped)
     with pytest.raises(ValueError, match="no subcircuit"):
         polefit.capacitor_ratio(REFFILT.replace("reffilt", "otherfilt"))
+
+
+FLAT = """.subckt reference pwm vrefh vrefl vbp vref vdd vddh vss
+XC1a xfilt_mid vss cap_cmim w=40.8u l=40.8u
+XC1b xfilt_mid vss cap_cmim w=40.8u l=40.8u m=3
+XC2 filtered vss cap_cmim w=36.5u l=36.5u
+XCD vref vss cap_cmim w=36.5u l=36.5u
+Cw1 filtered vss 3f
+.ends
+"""
+
+
+def test_capacitor_ratio_of_a_flat_reference():
+    print("polefit: C2/C1 of a flat reference from the units on each named plate")
+    ratio = polefit.capacitor_ratio(FLAT, "reference", ("xfilt_mid", "filtered"))
+    assert ratio == pytest.approx(36.5 ** 2 / (4 * 40.8 ** 2))
+    assert polefit.capacitor_ratio(FLAT, "reference", ("filtered", "xfilt_mid")) == pytest.approx(1 / ratio)
+    with pytest.raises(ValueError, match="no cap_cmim on mid"):
+        polefit.capacitor_ratio(FLAT, "reference", ("mid", "filtered"))

@@ -41,13 +41,21 @@ SEED = 625341585
 # one-code wait of 30 us in 3.2 us periods
 WAIT_PERIODS = 10
 
-# The 16 shifted ramps give 1024 samples 254/991 LSB apart, placed so that the nominal transitions
-# of codes 1 and 255 fall midway between two samples. An ideal quantiser then reads an INL below
-# half a sample spacing.
+# Coarse ramps for the repeat check, each a full capture from code 255 to 0
 RAMP_SHIFTS = 16
 RAMP_SPACING_V = 254 / 991 * LSB_V
 RAMP_STEP_V = RAMP_SHIFTS * RAMP_SPACING_V
 RAMP_LOW_V = LOW_V + LSB_V - 16.5 * RAMP_SPACING_V
+
+# The INL ramp has 5248 samples 0.05 LSB apart from 2 LSB below the bottom of the range, so
+# that every transition is resolved to 0.05 LSB. Nominal transitions fall midway between two
+# samples. It is captured in segments of 64 points, each between two codes above its top and
+# two below its bottom.
+DENSE_SPACING_V = 0.05 * LSB_V
+DENSE_SEGMENTS = 82
+DENSE_LOW_V = LOW_V - 2 * LSB_V + 0.5 * DENSE_SPACING_V
+SEGMENT_MARGIN_CODES = 2
+SEGMENT_WORKERS = 4
 
 # coherent sine
 SINE_CYCLES = 7
@@ -106,6 +114,8 @@ class InlResult:
     repeat_errors: int
     captures: list
     noise_events: int
+    dnl_lsb: float = math.nan
+    dnl: list = field(default_factory=list)
 
 
 class CpuClock:
@@ -463,6 +473,19 @@ def ramp_stimuli(shifts=RAMP_SHIFTS):
             for shift in range(shifts)]
 
 
+def dense_segments(segments=DENSE_SEGMENTS, points=POINTS):
+    """Return the INL ramp as (stimulus, start code, stop code) segments."""
+    found = []
+    for segment in range(segments):
+        stimulus = [DENSE_LOW_V + (segment * points + point) * DENSE_SPACING_V for point in range(points)]
+        top = math.floor((stimulus[-1] - LOW_V) / LSB_V)
+        bottom = math.floor((stimulus[0] - LOW_V) / LSB_V)
+        start = max(0, min(255, top + SEGMENT_MARGIN_CODES))
+        stop = max(0, min(255, bottom - SEGMENT_MARGIN_CODES))
+        found.append((stimulus, start, stop))
+    return found
+
+
 def histogram_codes(capture):
     """Return the code of each point for the histogram, one below the stop code where it never turned."""
     return [capture.stop_code - 1 if below else code for code, below in zip(capture.codes, capture.below)]
@@ -504,6 +527,20 @@ def endpoint_inl(levels):
     return inl, max(abs(value) for value in inl)
 
 
+def endpoint_dnl(levels):
+    """Return (DNL of codes 1 to 254 in end-point LSB, largest magnitude).
+
+    The DNL of code k is the width T(k + 1) - T(k) less one end-point LSB.
+    """
+    if len(levels) != 255:
+        raise ValueError("need the 255 transitions of codes 1 to 255")
+    step = (levels[-1] - levels[0]) / 254
+    if not step > 0:
+        raise ValueError("the end-point line does not rise")
+    dnl = [(above - below) / step - 1 for below, above in zip(levels, levels[1:])]
+    return dnl, max(abs(value) for value in dnl)
+
+
 def repeat_errors(first, repeated):
     """Return the points whose code in the repeated capture is more than one code from the first's."""
     if len(first.vin) != len(repeated.vin) or any(a != b for a, b in zip(first.vin, repeated.vin)):
@@ -512,36 +549,62 @@ def repeat_errors(first, repeated):
                if abs(after - before) > 1)
 
 
-def inl(harness, lanes=LANES):
-    """Return the InlResult of 16 back-to-back slow-ramp captures.
+def run_segments(harness, name, segments, lanes, workers=SEGMENT_WORKERS):
+    """Run each (stimulus, start, stop) segment as one capture, workers processes at a time."""
+    if not 1 <= lanes <= harness.lanes:
+        raise CaptureError(f"{lanes} lanes asked, the testbench has {harness.lanes}")
+    found = []
+    for first in range(0, len(segments), workers):
+        batch = list(enumerate(segments[first:first + workers], first))
+        runs = []
+        for index, (stimulus, start, stop) in batch:
+            settings = settings_text(index % lanes, start, stop, WAIT_PERIODS, [stimulus])
+            runs.append(start_run(harness.capture_binary, harness.workdir / "runs" / f"{name}_{index}",
+                                  settings))
+        periods = 8 * WAIT_PERIODS + (255 + 1) * (WAIT_PERIODS + 1)
+        texts = finish_runs(runs, 60 + 5 * periods * POINTS * 50e-6, name)
+        for (index, (stimulus, start, stop)), text in zip(batch, texts):
+            captures, _ = parse_output(text, len(stimulus), start, stop, [stimulus])
+            found.append(captures[0])
+    return found
 
-    Each lane then repeats its first capture after its last one, which ended at
-    code 0, so the repeat starts from the reference at the bottom of the range.
+
+def inl(harness, lanes=LANES):
+    """Return the InlResult of the dense slow ramp, captured in segments.
+
+    The repeat check runs apart, on full captures: each lane captures a coarse
+    ramp from code 255 to 0 and then repeats it, so that the repeat starts from
+    the reference at the bottom of the range.
     """
     clock = CpuClock()
-    stimuli = ramp_stimuli()
-    say(f"inl: ramp {RAMP_LOW_V * 1e3:.3f} to {stimuli[-1][-1] * 1e3:.3f} mV, "
-        f"{RAMP_STEP_V / LSB_V:.4f} LSB a point, {WAIT_PERIODS} periods a code")
-    repeats = stimuli[:lanes]
-    captures, _ = run_captures(harness, "inl", stimuli + repeats, lanes)
-    ramps, again = captures[:len(stimuli)], captures[len(stimuli):]
+    segments = dense_segments()
+    last = segments[-1][0][-1]
+    say(f"inl: ramp {DENSE_LOW_V * 1e3:.3f} to {last * 1e3:.3f} mV, {DENSE_SPACING_V / LSB_V:.3f} LSB "
+        f"apart, in {len(segments)} segments of {len(segments[0][0])} points, {WAIT_PERIODS} periods a code")
+    ramps = run_segments(harness, "inl", segments, lanes)
     vins = [value for capture in ramps for value in capture.vin]
     codes = [code for capture in ramps for code in histogram_codes(capture)]
+    coarse = ramp_stimuli(lanes)
+    full, _ = run_captures(harness, "repeat", coarse + coarse, lanes)
     try:
-        levels = transition_levels(vins, codes, RAMP_SPACING_V)
+        levels = transition_levels(vins, codes, DENSE_SPACING_V)
         values, worst = endpoint_inl(levels)
-        repeated = sum(repeat_errors(first, second) for first, second in zip(ramps, again))
+        steps, widest = endpoint_dnl(levels)
+        repeated = sum(repeat_errors(first, second) for first, second in zip(full[:lanes], full[lanes:]))
     except ValueError as error:
         raise CaptureError(f"inl: {error}")
+    captures = ramps + full
     noise = sum(capture.noise_events for capture in captures)
     worst_code = max(range(255), key=lambda index: abs(values[index])) + 1
-    first_pass = [capture.first_pass_vref for capture in captures]
+    dnl_code = max(range(254), key=lambda index: abs(steps[index])) + 1
+    first_pass = [capture.first_pass_vref for capture in full]
     say(f"inl: {worst:.3f} LSB at code {worst_code} ({values[worst_code - 1]:+.3f}), "
+        f"dnl {widest:.3f} LSB at code {dnl_code} ({steps[dnl_code - 1]:+.3f}), "
         f"T(1) {levels[0] * 1e3:.3f} mV, T(255) {levels[-1] * 1e3:.3f} mV")
     say(f"inl: {repeated} points more than one code from their first capture in the repeats, "
-        f"{noise} noise events, vref at the first pass {min(first_pass) * 1e3:.3f} to "
-        f"{max(first_pass) * 1e3:.3f} mV ({clock.text()})")
-    return InlResult(worst, values, levels, repeated, captures, noise)
+        f"{noise} noise events, vref at the first pass of the full captures {min(first_pass) * 1e3:.3f} "
+        f"to {max(first_pass) * 1e3:.3f} mV ({clock.text()})")
+    return InlResult(worst, values, levels, repeated, captures, noise, widest, steps)
 
 
 def sine_stimulus(points=POINTS, cycles=SINE_CYCLES, dbfs=SINE_DBFS, centre=SINE_CENTRE_V, phase=SINE_PHASE):

@@ -149,14 +149,24 @@ def normalised(times, values, start, initial, final, count):
             [(value - initial) / (final - initial) for value in values])
 
 
-def capacitor_ratio(text, cell="reffilt"):
-    """Return C2/C1 of the filter from its cap_cmim areas: C2 sits on the cell's output port."""
+def capacitor_ratio(text, cell="reffilt", nets=None):
+    """Return C2/C1 of the filter from its cap_cmim areas.
+
+    In the leaf cell, C2 sits on the output port. In a flat cell that holds
+    other capacitors too, nets names (C1's plate, C2's plate).
+    """
     cells = spicenet.subcircuits(text)
     if cell not in cells or len(cells[cell].ports) < 2:
         raise ValueError(f"no subcircuit {cell} with an input and an output port")
-    output = cells[cell].ports[1]
     plates = spicenet.plate_units(text, cell)
-    if len(plates) != 2 or output not in plates:
-        raise ValueError(f"{cell} must hold cap_cmim on exactly two nets, one of them {output}")
-    inner = next(net for net in plates if net != output)
+    if nets is None:
+        output = cells[cell].ports[1]
+        if len(plates) != 2 or output not in plates:
+            raise ValueError(f"{cell} must hold cap_cmim on exactly two nets, one of them {output}")
+        inner = next(net for net in plates if net != output)
+    else:
+        inner, output = nets
+        missing = [net for net in nets if net not in plates]
+        if missing:
+            raise ValueError(f"{cell} holds no cap_cmim on {', '.join(missing)}")
     return noisesum.plate_area(plates[output]) / noisesum.plate_area(plates[inner])
