@@ -54,12 +54,6 @@ C {devices/lab_pin.sym} 1160 -30 2 0 {name=l7 sig_type=std_logic lab=vbn}
 N 1120 30 1160 30 {lab=vss}
 C {devices/lab_pin.sym} 1160 30 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {w: 0.6 pF, pole near 5 MHz} 1230 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-N 1680 -30 1720 -30 {lab=vbn}
-C {devices/lab_pin.sym} 1720 -30 2 0 {name=l9 sig_type=std_logic lab=vbn}
-N 1680 30 1720 30 {lab=vss}
-C {devices/lab_pin.sym} 1720 30 2 0 {name=l10 sig_type=std_logic lab=vss}
-T {estimated vbn line} 1790 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNH
 l=1u
 w=4u
@@ -80,7 +74,7 @@ T {w: 10 uA for the vbp_h diode} 110 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MNC
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -93,7 +87,7 @@ N 580 200 620 200 {lab=vss}
 C {devices/lab_pin.sym} 620 200 2 0 {name=l17 sig_type=std_logic lab=vss}
 N 580 230 620 230 {lab=casc}
 C {devices/lab_pin.sym} 620 230 2 0 {name=l18 sig_type=std_logic lab=casc}
-T {w: low overdrive keeps MNH saturated at ss_cold, gate on vdd keeps casc below vdd} 670 150 0 0 0.2 0.2 {}
+T {w: low overdrive keeps MNH saturated at ss_cold, gate on vdd keeps casc below vdd. ng: two 5u fingers fit the mirror row} 670 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 200 0 0 {name=MPH
 l=2u
 w=4u
@@ -111,12 +105,6 @@ C {devices/lab_pin.sym} 1180 200 2 0 {name=l21 sig_type=std_logic lab=vddh}
 N 1140 230 1180 230 {lab=vbp_h}
 C {devices/lab_pin.sym} 1180 230 2 0 {name=l22 sig_type=std_logic lab=vbp_h}
 T {w: fixed vbp_h reference, 4u/2u per 10 uA} 1230 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 200 0 0 {name=CWH model=cparasitic C=20f spiceprefix=X}
-N 1680 170 1720 170 {lab=vbp_h}
-C {devices/lab_pin.sym} 1720 170 2 0 {name=l23 sig_type=std_logic lab=vbp_h}
-N 1680 230 1720 230 {lab=vddh}
-C {devices/lab_pin.sym} 1720 230 2 0 {name=l24 sig_type=std_logic lab=vddh}
-T {estimated vbp_h line} 1790 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNP
 l=4u
 w=2u
@@ -243,12 +231,6 @@ C {devices/lab_pin.sym} 1720 570 2 0 {name=l51 sig_type=std_logic lab=vcm}
 N 1680 630 1720 630 {lab=vss}
 C {devices/lab_pin.sym} 1720 630 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {w: 0.73 pF against reset charge} 1790 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 0 770 40 770 {lab=vcm}
-C {devices/lab_pin.sym} 40 770 2 0 {name=l53 sig_type=std_logic lab=vcm}
-N 0 830 40 830 {lab=vss}
-C {devices/lab_pin.sym} 40 830 2 0 {name=l54 sig_type=std_logic lab=vss}
-T {estimated vcm line} 110 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 560 800 0 0 {name=R2
 w=0.5u
 l=6u
@@ -290,12 +272,6 @@ C {devices/lab_pin.sym} 1720 770 2 0 {name=l61 sig_type=std_logic lab=vcm2}
 N 1680 830 1720 830 {lab=vss}
 C {devices/lab_pin.sym} 1720 830 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {w: 0.73 pF against reset charge} 1790 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-N 0 970 40 970 {lab=vcm2}
-C {devices/lab_pin.sym} 40 970 2 0 {name=l63 sig_type=std_logic lab=vcm2}
-N 0 1030 40 1030 {lab=vss}
-C {devices/lab_pin.sym} 40 1030 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {estimated vcm2 line} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 560 1000 0 0 {name=R3
 w=0.5u
 l=15u
@@ -337,10 +313,4 @@ C {devices/lab_pin.sym} 1720 970 2 0 {name=l71 sig_type=std_logic lab=vcm3}
 N 1680 1030 1720 1030 {lab=vss}
 C {devices/lab_pin.sym} 1720 1030 2 0 {name=l72 sig_type=std_logic lab=vss}
 T {w: 0.73 pF against reset charge} 1790 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-N 0 1170 40 1170 {lab=vcm3}
-C {devices/lab_pin.sym} 40 1170 2 0 {name=l73 sig_type=std_logic lab=vcm3}
-N 0 1230 40 1230 {lab=vss}
-C {devices/lab_pin.sym} 40 1230 2 0 {name=l74 sig_type=std_logic lab=vss}
-T {estimated vcm3 line} 110 1150 0 0 0.2 0.2 {}
 T {Bias from the bench current} -300 -600 0 0 0.25 0.25 {}
