@@ -90,7 +90,7 @@ plots:
 
 # Run each block's shortest bench once at each crossing, the core's decision last
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high
-CROSSING_BENCHES := startup stability step ripple overdrive decision
+CROSSING_BENCHES := startup stability step ripple pwmdrv reflevel overdrive levels decision proof
 
 crossings: build layout
 	@mkdir -p build/crossings

@@ -221,6 +221,27 @@ def step_run(settings, folder):
     return {"tau1": tau1, "tau2": tau2, "ratio": ratio, "cpu": cpu}
 
 
+def level_fit(terms):
+    """Fit the static and buffer terms of the level runs, print them, and return
+    (EDGE_NS, BOW_V, SHIFT_V, BUFFER_V, BUFFER_GAIN)."""
+    try:
+        (edge_ns, bow, shift), static_residuals = reffit.fit_static([t.code for t in terms],
+                                                                    [t.static for t in terms])
+        (buffer_v, buffer_gain), buffer_residuals = reffit.fit_buffer([t.level for t in terms],
+                                                                      [t.buffer for t in terms])
+    except ValueError as error:
+        raise whole.SimulationError(f"level fit: {error}")
+    print(f"model: static fit edge {edge_ns * 1e3:+.3f} ps, bow {bow * 1e3:+.4f} mV, "
+          f"shift {shift * 1e3:+.4f} mV, buffer fit {buffer_v * 1e3:+.4f} mV and gain {buffer_gain:+.3e}")
+    for found, static_residual, buffer_residual in zip(terms, static_residuals, buffer_residuals):
+        print(f"model: code {found.code:3d} pulses {reffit.pulse_count(found.code):2d} "
+              f"static {found.static * 1e3:+.4f} mV (residual {static_residual * 1e3:+.4f}), "
+              f"buffer {found.buffer * 1e3:+.4f} mV at {found.level:.4f} V (residual "
+              f"{buffer_residual * 1e3:+.4f}), kicks {found.kick_smp * 1e3:+.4f} and "
+              f"{found.kick_latch * 1e3:+.4f} mV")
+    return edge_ns, bow, shift, buffer_v, buffer_gain
+
+
 def noise_run(settings, folder):
     """Return the input-referred noise estimate (V rms)."""
     values, _, _ = noise.estimate(settings, folder)
@@ -279,20 +300,7 @@ def main():
           f"{time.monotonic() - started:.1f} s elapsed", flush=True)
 
     # fit the level terms
-    try:
-        (edge_ns, bow, shift), static_residuals = reffit.fit_static(CODES, [t.static for t in terms])
-        (buffer_v, buffer_gain), buffer_residuals = reffit.fit_buffer([t.level for t in terms],
-                                                                      [t.buffer for t in terms])
-    except ValueError as error:
-        raise whole.SimulationError(f"level fit: {error}")
-    print(f"model: static fit edge {edge_ns * 1e3:+.3f} ps, bow {bow * 1e3:+.4f} mV, "
-          f"shift {shift * 1e3:+.4f} mV, buffer fit {buffer_v * 1e3:+.4f} mV and gain {buffer_gain:+.3e}")
-    for found, static_residual, buffer_residual in zip(terms, static_residuals, buffer_residuals):
-        print(f"model: code {found.code:3d} pulses {reffit.pulse_count(found.code):2d} "
-              f"static {found.static * 1e3:+.4f} mV (residual {static_residual * 1e3:+.4f}), "
-              f"buffer {found.buffer * 1e3:+.4f} mV at {found.level:.4f} V (residual "
-              f"{buffer_residual * 1e3:+.4f}), kicks {found.kick_smp * 1e3:+.4f} and "
-              f"{found.kick_latch * 1e3:+.4f} mV")
+    edge_ns, bow, shift, buffer_v, buffer_gain = level_fit(terms)
 
     # write the parameter file
     values = {

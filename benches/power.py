@@ -38,8 +38,12 @@ def main():
     level = 0.2 + 0.8 * CODE / 256
     vin = f"vsig vin_src 0 sin(0.6 {0.4 * 10 ** (-1 / 20):.6f} 1.25meg 0 0 0)"
     text = whole.deck("* skimpass power", settings, vin, POINTS, stop, CODE,
-                      ["v(vref)", "vvdd#branch", "vvddh#branch"], after=measures)
+                      ["v(vref)"] + whole.phase_saves() + ["vvdd#branch", "vvddh#branch"], after=measures)
     folder, cpu = whole.run_one(run_dir / "power", text, f"{POINTS} {CODE} {CODE} 0", 1500)
+    edges, missed, reversals = whole.check_edges(folder, 9, 2, vdd)
+    print(f"power: {edges} phase and latch edges, {missed} off the tick grid, {reversals} time reversals")
+    print(f"phase_edges_off_grid = {missed}")
+    print(f"time_reversals = {reversals}")
     currents = {}
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         for name in ("idd_a", "iddh_a"):

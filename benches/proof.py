@@ -1,5 +1,6 @@
 """Proof capture: aperture ramps, then one pass at three preset codes."""
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -130,10 +131,10 @@ def level_errors(times, values, points, level):
     return worst_errors(times, values, points, level)
 
 
-def main():
+def main(codes=SINE_CODES):
     settings = whole.environment()
     run_dir = Path(settings["SIGNOFF_DIR"])
-    saves = ["v(vref)", "v(vin)"]
+    saves = ["v(vref)", "v(vin)"] + whole.phase_saves()
     jobs = []
 
     # ramps at the sine's peak slope
@@ -145,15 +146,24 @@ def main():
 
     # one pass at each preset code
     sine_stop = whole.point_start_ns(SINE_POINTS) + 6 * whole.TICK_NS
-    for code in SINE_CODES:
+    for code in codes:
         text = whole.deck(f"* skimpass proof code {code}", settings, sine_source(),
                           SINE_POINTS, sine_stop, code, saves)
         jobs.append((run_dir / f"sine_{code}", text, f"{SINE_POINTS} {code} {code} 0"))
 
     print(f"proof: {len(jobs)} runs at {settings['SIGNOFF_CORNER']}", flush=True)
     results = whole.run_many(jobs)
+    off_grid = 0
+    reversals = 0
+    vdd = float(settings["SIGNOFF_VDD"])
     for folder, cpu in results:
-        print(f"proof: {folder.name} took {cpu:.1f} s of CPU", flush=True)
+        edges, missed, reversed_steps = whole.check_edges(folder, len(saves), 3, vdd)
+        print(f"proof: {folder.name} took {cpu:.1f} s of CPU, {edges} phase and latch edges, "
+              f"{missed} off the tick grid, {reversed_steps} time reversals", flush=True)
+        off_grid += missed
+        reversals += reversed_steps
+    print(f"phase_edges_off_grid = {off_grid}")
+    print(f"time_reversals = {reversals}")
 
     # aperture delay and trip offset
     rise_bits = stored_bits(run_dir / "ramp_rise", RAMP_POINTS)
@@ -175,7 +185,7 @@ def main():
     worst_kick = 0.0
     shift = 2 * math.pi * FREQUENCY * (delay - NOMINAL_APERTURE_NS) * 1e-9
     ideal = proofcheck.sine_points(SINE_POINTS, 0.6, AMPLITUDE, shift)
-    for code in SINE_CODES:
+    for code in codes:
         folder = run_dir / f"sine_{code}"
         stored = stored_bits(folder, SINE_POINTS)
         level = proofcheck.code_level(code)
@@ -209,8 +219,14 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", type=int, nargs="+", default=list(SINE_CODES),
+                        help="preset codes of the sine passes (the sign-off runs all three)")
+    arguments = parser.parse_args()
+    if not set(arguments.codes) <= set(SINE_CODES):
+        parser.error(f"the codes must be among {list(SINE_CODES)}")
     try:
-        sys.exit(main())
+        sys.exit(main(tuple(arguments.codes)))
     except (whole.SimulationError, ValueError, OSError) as error:
         print(f"proof: {error}")
         sys.exit(1)

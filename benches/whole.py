@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tools import spicenet
+from tools import decide, edgegrid, spicenet
 
 ROOT = Path(__file__).resolve().parent.parent
 TICK_NS = 2.5
@@ -19,6 +19,13 @@ FIRST_EDGE_NS = 5.0
 # cells of the skimpass level, each drawn and taken from the sign-off netlist
 DRAWN_CELLS = ["core", "reference", "bias", "lshv"]
 UPPER_LEVELS = {"skimpass": ROOT / "spice" / "skimpass.spice"}
+
+
+# controller outputs at the bridges, before the kit buffers
+PHASE_NODES = ["ph1_r", "ph2_r", "smp_r", "rst2_r", "rst3_r", "latch_r"]
+# an output leaves 1 ps after its clock edge (the d_cosim delay) and its bridge edge takes 50 ps
+EDGE_OFFSET_NS = 0.026
+GRID_TOLERANCE_NS = 0.01
 
 
 class SimulationError(RuntimeError):
@@ -144,6 +151,39 @@ wrdata waves.txt {save_line}
 .endc
 .end
 """
+
+
+def phase_saves():
+    return [f"v({node})" for node in PHASE_NODES]
+
+
+def check_edges(folder, columns, first, vdd):
+    """Return (edges, edges off the tick grid, time reversals) of a co-simulated run.
+
+    waves.txt holds columns values, the phase nodes from column first on. The
+    shim of d_cosim cannot roll back, so an output can leave early after ngspice
+    rejects a step; every phase and latch edge is therefore checked against the
+    400 MHz grid, and each one off it is printed.
+    """
+    folder = Path(folder)
+    try:
+        rows = decide.read_table(folder / "waves.txt", columns)
+        times = [row[0] * 1e9 for row in rows]
+        count, missed = 0, []
+        for offset, node in enumerate(PHASE_NODES):
+            found = edgegrid.edges(times, [row[first + offset] for row in rows], vdd / 2)
+            count += len(found)
+            missed += [(node, moment, error) for moment, error in
+                       edgegrid.off_grid([moment for moment, _ in found], TICK_NS, EDGE_OFFSET_NS,
+                                         GRID_TOLERANCE_NS)]
+    except ValueError as error:
+        raise SimulationError(f"{folder}: {error}")
+    if count == 0:
+        raise SimulationError(f"{folder}: no phase edge in the run")
+    reversals = edgegrid.reversals((folder / "run.log").read_text(errors="replace"))
+    for node, moment, error in missed:
+        print(f"note: {folder.name}: {node} edge at {moment:.4f} ns lies {error * 1e3:+.1f} ps off the tick grid")
+    return count, len(missed), reversals
 
 
 def preset_lines(level):

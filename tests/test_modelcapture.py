@@ -274,3 +274,60 @@ def test_testbench_rejects_bad_settings(harness, tmp_path):
         run = modelcapture.start_run(harness.capture_binary, tmp_path, settings)
         with pytest.raises(modelcapture.CaptureError, match="failed"):
             modelcapture.finish_runs([run], 10, "settings")
+
+
+def dense_samples():
+    return [value for stimulus, _, _ in modelcapture.dense_segments() for value in stimulus]
+
+
+@pytest.mark.parametrize("offset_lsb", [0.0, 0.37, -0.21])
+def test_dense_ramp_floor_on_an_ideal_quantiser(offset_lsb):
+    print(f"modelcapture: an ideal quantiser shifted {offset_lsb:+.2f} LSB reads INL and DNL "
+          "under 0.05 LSB on the dense ramp, the coarse ramp's own floor is higher")
+    transitions = [level + offset_lsb * LSB for level in nominal()]
+    samples = dense_samples()
+    levels = modelcapture.transition_levels(samples, quantise(samples, transitions),
+                                            modelcapture.DENSE_SPACING_V)
+    _, worst = modelcapture.endpoint_inl(levels)
+    _, widest = modelcapture.endpoint_dnl(levels)
+    print(f"modelcapture: dense floor INL {worst:.3f} LSB, DNL {widest:.3f} LSB")
+    assert worst <= 0.05 and widest <= 0.05
+    for code, level in zip(range(1, 256), levels):
+        assert abs(level - transitions[code]) <= modelcapture.DENSE_SPACING_V
+    coarse = ramp_samples()
+    _, coarse_worst = modelcapture.endpoint_inl(modelcapture.transition_levels(
+        coarse, quantise(coarse, transitions), modelcapture.RAMP_SPACING_V))
+    assert coarse_worst > worst
+
+
+def test_dense_ramp_resolves_a_tenth_lsb_step_with_its_sign():
+    print("modelcapture: a transition moved 0.1 LSB reads a DNL of 0.1 LSB on each side")
+    samples = dense_samples()
+    for shift in (0.1, -0.1):
+        transitions = nominal({100: shift})
+        levels = modelcapture.transition_levels(samples, quantise(samples, transitions),
+                                                modelcapture.DENSE_SPACING_V)
+        dnl, widest = modelcapture.endpoint_dnl(levels)
+        assert dnl[98] == pytest.approx(shift, abs=0.06)
+        assert dnl[99] == pytest.approx(-shift, abs=0.06)
+        assert widest == pytest.approx(0.1, abs=0.06)
+
+
+def test_segments_cover_the_range_with_two_codes_of_margin():
+    segments = modelcapture.dense_segments()
+    samples = dense_samples()
+    steps = [above - below for below, above in zip(samples, samples[1:])]
+    assert max(steps) - min(steps) < 1e-12
+    assert steps[0] == pytest.approx(0.05 * LSB)
+    assert samples[0] < 0.2 + LSB and samples[-1] > 0.2 + 255 * LSB
+    for stimulus, start, stop in segments:
+        assert len(stimulus) == 64
+        assert modelcapture.code_level(min(255, start - 1)) >= min(stimulus[-1], modelcapture.code_level(254))
+        assert stop == 0 or modelcapture.code_level(stop + 2) <= stimulus[0]
+
+
+def test_dnl_rejects_a_short_or_falling_list():
+    with pytest.raises(ValueError):
+        modelcapture.endpoint_dnl([0.5] * 254)
+    with pytest.raises(ValueError, match="rise"):
+        modelcapture.endpoint_dnl([0.5] * 255)

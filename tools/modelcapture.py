@@ -351,7 +351,7 @@ def start_run(binary, folder, settings):
     return process, log, output
 
 
-def finish_runs(runs, timeout_s, label):
+def finish_runs(runs, timeout_s, label, report=True):
     """Wait for every (process, log, output) run and return each output text."""
     deadline = time.monotonic() + timeout_s
     pending = list(range(len(runs)))
@@ -369,7 +369,7 @@ def finish_runs(runs, timeout_s, label):
                 if process.returncode != 0:
                     tail = (output.parent / "run.log").read_text(errors="replace").splitlines()[-5:]
                     raise CaptureError(f"the testbench failed in {output.parent}:\n" + "\n".join(tail))
-                if len(runs) > 1:
+                if report and len(runs) > 1:
                     say(f"{label}: process {index + 1} of {len(runs)} done, "
                         f"{usage.ru_utime + usage.ru_stime:.1f} s CPU")
             if pending and time.monotonic() > deadline:
@@ -562,10 +562,11 @@ def run_segments(harness, name, segments, lanes, workers=SEGMENT_WORKERS):
             runs.append(start_run(harness.capture_binary, harness.workdir / "runs" / f"{name}_{index}",
                                   settings))
         periods = 8 * WAIT_PERIODS + (255 + 1) * (WAIT_PERIODS + 1)
-        texts = finish_runs(runs, 60 + 5 * periods * POINTS * 50e-6, name)
+        texts = finish_runs(runs, 60 + 5 * periods * POINTS * 50e-6, name, report=False)
         for (index, (stimulus, start, stop)), text in zip(batch, texts):
             captures, _ = parse_output(text, len(stimulus), start, stop, [stimulus])
             found.append(captures[0])
+    say(f"{name}: {len(found)} segment captures, {workers} processes at a time")
     return found
 
 
