@@ -331,3 +331,20 @@ def test_dnl_rejects_a_short_or_falling_list():
         modelcapture.endpoint_dnl([0.5] * 254)
     with pytest.raises(ValueError, match="rise"):
         modelcapture.endpoint_dnl([0.5] * 255)
+
+
+def test_dense_ramp_noise_floor():
+    print("modelcapture: with 0.1 LSB rms of comparator noise an ideal quantiser reads at most "
+          "0.2 LSB of INL on the dense ramp, against 0.28 on the coarse one")
+    import random
+
+    floors = {}
+    for name, samples, spacing in (("dense", dense_samples(), modelcapture.DENSE_SPACING_V),
+                                   ("coarse", ramp_samples(), modelcapture.RAMP_SPACING_V)):
+        draw = random.Random(7)
+        noisy = [value + draw.gauss(0.0, 0.1 * LSB) for value in samples]
+        codes = [min(255, max(-1, code)) for code in quantise(noisy, nominal())]
+        levels = modelcapture.transition_levels(samples, codes, spacing)
+        floors[name] = modelcapture.endpoint_inl(levels)[1]
+        print(f"modelcapture: {name} ramp noise floor {floors[name]:.3f} LSB")
+    assert floors["dense"] < 0.2 < floors["coarse"]
