@@ -1,11 +1,11 @@
 nonoverlap: ph1 and ph2 at the switch gates behind the level shifters
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies
+* set the supplies
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
-* controller phases on the 2.5 ns tick grid, 20 ticks a point, 50 ps edges centred on the tick
+* drive the controller phases on the 2.5 ns tick grid, 20 ticks a point, edges centred on the tick
 .param tick=2.5n edge=50p
 vph1 sph1 0 pulse(0 {vdd} {1*tick-edge/2} {edge} {edge} {14*tick-edge} {20*tick})
 vph2 sph2 0 pulse(0 {vdd} {16*tick-edge/2} {edge} {edge} {4*tick-edge} {20*tick})
@@ -13,21 +13,21 @@ vsmp ssmp 0 pulse(0 {vdd} {1*tick-edge/2} {edge} {edge} {13*tick-edge} {20*tick}
 vrst2 srst2 0 pulse(0 {vdd} {1*tick-edge/2} {edge} {edge} {11*tick-edge} {20*tick})
 vrst3 srst3 0 pulse(0 {vdd} {1*tick-edge/2} {edge} {edge} {12*tick-edge} {20*tick})
 
-* standard-cell drivers on vdd
+* buffer them with kit cells on vdd
 xdph1 iph1 sph1 vdd 0 sg13g2_buf_2
 xdph2 iph2 sph2 vdd 0 sg13g2_buf_2
 xdsmp ismp ssmp vdd 0 sg13g2_buf_2
 xdrst2 irst2 srst2 vdd 0 sg13g2_buf_2
 xdrst3 irst3 srst3 vdd 0 sg13g2_buf_2
 
-* level shifters
+* shift them to vddh
 xph1 iph1 ph1 vdd vddh 0 lshv
 xph2 iph2 ph2 vdd vddh 0 lshv
 xsmp ismp smp vdd vddh 0 lshv
 xrst2 irst2 rst2 vdd vddh 0 lshv
 xrst3 irst3 rst3 vdd vddh 0 lshv
 
-* switch gates of the core, two on each line
+* load each line with the two switch gates it drives in the core
 vmid vmid 0 0.6
 xs1a vmid ph1 vmid 0 sg13_hv_nmos w=4u l=0.45u ng=2 m=1
 xs1b vmid ph1 vmid 0 sg13_hv_nmos w=4u l=0.45u ng=2 m=1
@@ -40,7 +40,7 @@ xs4b vmid rst2 vmid 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xs5a vmid rst3 vmid 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xs5b vmid rst3 vmid 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
-* wiring of the extracted core on these nets, ph1 and ph2 coupled to each other
+* add the wiring of the extracted core on these nets, with ph1 and ph2 coupled
 cw_ph1 ph1 0 1.86f
 cw_ph2 ph2 0 2.36f
 cw_ph12 ph1 ph2 1.30f
@@ -48,7 +48,7 @@ cw_smp smp 0 1.47f
 cw_rst2 rst2 0 1.56f
 cw_rst3 rst3 0 1.57f
 
-* routes at the skimpass level
+* add the routes at the skimpass level
 xw_ph1 ph1 0 cparasitic C=10f
 xw_ph2 ph2 0 cparasitic C=10f
 xw_smp smp 0 cparasitic C=10f
@@ -63,7 +63,7 @@ set failed = 0
 echo "running three points of 50 ns"
 tran 5p 160n
 
-* the switch gates must swing rail to rail before any crossing means anything
+* check that every switch gate swings rail to rail
 let vin_half = vecmax(v(vdd))/2
 let vout_half = vecmax(v(vddh))/2
 foreach line ph1 ph2 smp rst2 rst3
@@ -79,7 +79,7 @@ foreach line ph1 ph2 smp rst2 rst3
   end
 end
 
-* gaps at 0.3 V: ph1 falling to ph2 rising, ph2 falling to the next ph1 rising
+* measure the gaps at 0.3 V, from ph1 falling to ph2 rising and from ph2 falling to the next ph1 rising
 echo "measuring the gaps at 0.3 V"
 let nonoverlap_ns = 1e3
 foreach k 1 2 3
@@ -108,7 +108,7 @@ foreach k 1 2 3
   end
 end
 
-* edges of the last point at 0.3 V, from their tick
+* report the last point's edges at 0.3 V from their ticks
 if $failed = 0
   let ph1_fall_ns = t_ph1_fall*1e9 - 137.5
   let ph2_rise_ns = t_ph2_rise*1e9 - 140
@@ -120,7 +120,7 @@ if $failed = 0
   echo "ph1_rise_ns = $&ph1_rise_ns"
 end
 
-* level shifter delays, 50 % in to 50 % out, on the second point
+* measure the level shifter delays, 50 % in to 50 % out, on the second point
 echo "measuring the level shifter delays"
 let rise_ns = 0
 let fall_ns = 0

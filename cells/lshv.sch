@@ -46,7 +46,7 @@ T {w: drives one latch pull-down gate} 670 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=MN1
 l=0.45u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -59,11 +59,11 @@ N 1140 0 1180 0 {lab=vss}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l11 sig_type=std_logic lab=vss}
 N 1140 30 1180 30 {lab=vss}
 C {devices/lab_pin.sym} 1180 30 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {w: overpowers MP1 with 1.08 V gate drive at ss_cold} 1230 -50 0 0 0.2 0.2 {}
+T {w: overpowers MP1 with 1.08 V gate drive at ss_cold, two fingers} 1230 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MN2
 l=0.45u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -233,7 +233,7 @@ T {w: flips the latch to out low without vdd} 110 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 600 0 0 {name=MPO1
 l=0.4u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -246,11 +246,11 @@ N 580 600 620 600 {lab=vddh}
 C {devices/lab_pin.sym} 620 600 2 0 {name=l55 sig_type=std_logic lab=vddh}
 N 580 630 620 630 {lab=mid}
 C {devices/lab_pin.sym} 620 630 2 0 {name=l56 sig_type=std_logic lab=mid}
-T {w: series pair drives 45 fF in 0.55 ns at ss_cold} 670 550 0 0 0.2 0.2 {}
+T {w: series pair drives 45 fF in 0.55 ns at ss_cold, two fingers} 670 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 600 0 0 {name=MPO2
 l=0.4u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
