@@ -10,7 +10,7 @@ LAYOUT_CELLS := core reference bias lshv
 NO_RESISTOR_CELLS := lshv
 RTL := rtl/skimpass_pwm.sv rtl/skimpass_phase.sv rtl/skimpass_seq.sv rtl/skimpass_ctrl.sv
 
-.PHONY: all build netlist rtl proof test pytest plots clean crossings flow
+.PHONY: all build netlist rtl proof test pytest plots sheet clean crossings flow
 
 all: proof
 
@@ -83,6 +83,11 @@ test:
 	$(MAKE) -j3 build layout flow pytest
 	signoff run signoff/core.toml
 	signoff run signoff/skimpass.toml
+
+# Draw the sheet of the drawn cells and the core alone for the documents
+sheet: layout
+	$(PYTHON_EXE) layout/sheet.py doc/cells_layout.png $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/sheet.py doc/core_layout.png build/layout/core.gds
 
 # Redraw the document plots from the last sign-off run
 plots:
