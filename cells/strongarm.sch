@@ -44,7 +44,7 @@ N 220 -270 220 -250 {lab=tail}
 C {lab_pin.sym} 220 -250 0 0 {name=l27_S sig_type=std_logic lab=tail}
 N 220 -300 240 -300 {lab=vss}
 C {lab_pin.sym} 240 -300 0 1 {name=l27_B sig_type=std_logic lab=vss}
-T {second unit of M1, interdigitated} 160 -225 0 0 0.2 0.2 {}
+T {second unit of M1, common centroid with M2} 160 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.15u
 w=2u

@@ -205,7 +205,8 @@ proc draw_preamp {prefix x0 order inp inn out_p out_n} {
     track $out_n [expr {$y0 + 1.95}]
     track ${prefix}tail [expr {$y0 + 2.7}]
     track $out_p [expr {$y0 + 3.45}]
-    track vbn [expr {$y0 + 12.2}]
+    # vbn sits above the storage shield, clear of the next stage's inputs
+    track vbn [expr {$y0 + 13.7}]
     track ${prefix}mid1 [expr {$y0 + 12.7}]
     track ${prefix}mid2 [expr {$y0 + 13.2}]
     track vdd $::vdd_y
@@ -309,8 +310,11 @@ proc draw_oos {prefix x0 in_p in_n out_p out_n rst vcmx} {
     reach $out_p $cx1
     reach $out_n $cx2
 
+    # shield riser between the capacitor's left edge and its top-plate stack
+    set ::shield_x($prefix) [expr {$cx1 - 2.5}]
+
     # resets, hv, gate contact below
-    track $vcmx 10.7
+    track $vcmx 10.2
     track $rst 8.3
     set sw_y 9.5
     mos ${prefix}S1 sg13_hv_nmos [expr {$cx1 + 1.935}] $sw_y 0.5 0.45 1 bottom
@@ -414,12 +418,12 @@ proc draw_strongarm {x0} {
     track sa_pa 18.9
     track sa_pb 18.9
 
-    # input pair units interdigitated between dummies, w 2 each, then the tail
+    # input pair units in common centroid between dummies, w 2 each, then the tail
     set x [expr {$x0 + 1.0}]
     set count(A) 0
     set count(B) 0
     set count(D) 0
-    foreach unit {D A B A B D} {
+    foreach unit {D A B B A D} {
         set name SA_M$unit[incr count($unit)]
         set unit_x($name) $x
         mos $name sg13_lv_nmos $x [expr {$nmos_top - 1.0}] 2 0.15 1
@@ -559,6 +563,31 @@ proc draw_strongarm {x0} {
     return [expr {$x + 0.5}]
 }
 
+# Storage pair: both tracks over one span, between grounded metal3 tracks that a metal2
+# riser ties to the rail. No other line can then run beside either node.
+proc shield_pair {positive negative riser} {
+    set xs [concat $::span($positive) $::span($negative)]
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    foreach name [list $positive $negative] {
+        reach $name $left
+        reach $name $right
+    }
+    set below ${positive}_shield_below
+    set above ${negative}_shield_above
+    track $below [expr {$::track($positive) - 0.5}]
+    track $above [expr {$::track($negative) + 0.5}]
+
+    # riser from the rail through both shields
+    to_rail $riser [expr {$::rail_y + 0.3}] $below
+    vwire metal2 $riser $::track($below) $::track($above) 0.2
+    via 2 $riser $::track($above)
+    foreach name [list $below $above] {
+        reach $name $riser
+        reach $name [expr {$right + 0.5}]
+    }
+}
+
 # Draw the core
 
 draw_scin
@@ -595,12 +624,12 @@ foreach {name plate} {RSTN topn RSTP topp} {
 set pre1_x [expr {$x + 0.4}]
 set x [draw_preamp P1_ $pre1_x {A B B A} topn topp o1p o1n]
 
-# first offset storage and second preamplifier: interdigitated pair
+# first offset storage and second preamplifier: common-centroid pair
 track a2p $pre_inp_y
 track a2n $pre_inn_y
 set source(O1_) P1_
 set x [draw_oos O1_ [expr {$x + 1.5}] o1p o1n a2p a2n rst2 vcm2]
-set x [draw_preamp P2_ [expr {$x + 1.5}] {A B A B} a2p a2n o2p o2n]
+set x [draw_preamp P2_ [expr {$x + 1.5}] {A B B A} a2p a2n o2p o2n]
 
 # second offset storage and the latch
 track a3p $pre_inp_y
@@ -608,6 +637,10 @@ track a3n $pre_inn_y
 set source(O2_) P2_
 set x [draw_oos O2_ [expr {$x + 1.5}] o2p o2n a3p a3n rst3 vcm3]
 set right [draw_strongarm [expr {$x + 4.0}]]
+
+# shield both storage pairs, risers left of the offset-storage capacitors
+shield_pair a2p a2n $shield_x(O1_)
+shield_pair a3p a3n $shield_x(O2_)
 
 # rails: the common one at y = 0, strapped to the sampler's
 vss_rail 0.0 $right $rail_y
