@@ -38,18 +38,18 @@ xsmp ismp smp vdd vddh vss lshv
 xrst2 irst2 rst2 vdd vddh vss lshv
 xrst3 irst3 rst3 vdd vddh vss lshv
 
-* switch gates and wire, two sg13_hv_nmos each
+* switch gates of the core, two on each line, and wire
 vmid vmid 0 0.6
-xsa1 vmid ph1 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb1 vmid ph1 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsa2 vmid ph2 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb2 vmid ph2 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsa3 vmid smp vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb3 vmid smp vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsa4 vmid rst2 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb4 vmid rst2 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsa5 vmid rst3 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xsb5 vmid rst3 vmid vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xsa1 vmid ph1 vmid vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+xsb1 vmid ph1 vmid vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+xsa2 vmid ph2 vmid vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+xsb2 vmid ph2 vmid vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
+xsa3 vmid smp vmid vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsb3 vmid smp vmid vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xsa4 vmid rst2 vmid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsb4 vmid rst2 vmid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsa5 vmid rst3 vmid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsb5 vmid rst3 vmid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xw1 ph1 vss cparasitic c=10f
 xw2 ph2 vss cparasitic c=10f
 xw3 smp vss cparasitic c=10f

@@ -8,7 +8,11 @@ its severity, the fix and the bench or test that covers it. A second round read
 the plan again and found the cases C1 and C2. C3 was found in the first
 whole-circuit runs. The review of the first whole circuit read every netlist,
 bench and measurement script and the waveforms of a sign-off run, and found
-D1 to D9 at the end of the table.
+D1 to D9. The review of the signed-off release found E1 to E9, and the review
+of the plan for drawing the remaining blocks and for the phase-stepped mode
+found P1 to P7. P3, P6 and P7 bear on the drawn blocks and stand at the end of
+the table. P1, P2, P4 and P5 belong to the phase-stepped mode, which is not
+built yet.
 
 Status says whether the covering bench exists and runs in CI now ("run"), or
 whether the part it needs is not built yet ("not built", listed in
@@ -303,4 +307,145 @@ whether the part it needs is not built yet ("not built", listed in
      - The trip search of the core benches resolves the trip to 0.0625 mV
        through the real reference, and the model bench uses it at code 128.
      - ``model`` bench (``model_trip``)
+     - run
+   * - E1
+     - ``model_trip`` compared the model with the run that calibrated it.
+       OFFSET_V came from the code-128 search and the model's trip was read
+       at code 128 again, so the comparator term cancelled and a model with
+       no offset at all still passed (0.22, 0.16 and 0.26 LSB).
+     - serious
+     - OFFSET_V and the delay still come from the code-128 search with its
+       decision pattern. The row now compares the model's trip with two
+       further transistor searches at codes 64 and 192, which neither that
+       search nor the level fit uses, and its figure is the worse of the two.
+       The planted fault ``model_offset_term`` drops the comparator's offset
+       term from the model.
+     - ``model`` bench (``trip_error_64_lsb``, ``trip_error_192_lsb``); the
+       fault ``model_offset_term``
+     - run
+   * - E2
+     - The decision bench set its 1 mV points from vref held at tick 13 of
+       the same point, which still carried the residual of the full-scale
+       point before it, so the overdrive at the sampling edges was -1.49 and
+       +1.66 mV at ss_cold, always in the helpful direction.
+     - serious
+     - The hold of vref stops after the search, so every pattern point is an
+       absolute level from the quiet vref of the last search point. A probe
+       point after the full-scale point measures the residual that vref
+       carries at its smp and latch edges, and the counted 1 mV point repeats
+       the same history, aimed by that residual. Every decision prints its
+       effective overdrive against the mean of vref at the smp and latch
+       edges and the trip found the same way, and a counted point outside
+       1.0 +- 0.1 mV fails the bench.
+     - ``decision`` bench in ``signoff/core.toml`` and
+       ``signoff/skimpass.toml``; ``tests/test_decision_bench.py``
+     - run
+   * - E3
+     - The storage nodes coupled unequally to the bias lines (a2p 2.51 fF to
+       vcm2 against 0.17 fF on a2n, and alike for vbn and vcm3), so about
+       1.2 % of a disturbance on those lines reached the next input as a
+       difference.
+     - minor
+     - Each storage pair runs between two grounded metal3 shields tied to the
+       vss rail, both nodes of a pair span the same length, and vbn, vcm2 and
+       vcm3 moved off the pair. The worst difference is 0.039 fF (2.342 fF
+       before).
+     - ``coupling`` bench and the project row ``storage_coupling`` (at most
+       0.2 fF) in ``signoff/core.toml``
+     - run
+   * - E4
+     - The latch's input pair and the second preamplifier's pair were drawn
+       ABAB, with centroids one pitch apart.
+     - minor
+     - Both are drawn ABBA with dummies at both ends, as the first
+       preamplifier's pair.
+     - LVS of ``signoff/core.toml``; the ``offset`` rows on the extracted
+       core
+     - run
+   * - E5
+     - pwm was driven by a plain kit buffer, and the pulse-edge error EDGE was
+       63 ps at ss_cold, 0.40 LSB of the 0.79 LSB INL there. The reference
+       inverter's NMOS, with its source at vrefl and 0.88 V of gate drive,
+       made most of it.
+     - minor
+     - ``pwmdrv``, a two-inverter driver inside the reference cell, whose
+       rising and falling delays match within 3 ps on the schematic, and an
+       inverter NMOS as wide as its PMOS. The whole pwm path leaves each pulse
+       within 15 ps of its ideal width at every corner.
+     - project row ``pwm_delay_match`` (at most 10 ps) in
+       ``signoff/reference.toml``; ``edge_ps`` of the ``model`` bench
+     - run
+   * - E6
+     - The INL ramp sampled every 0.26 LSB, and an ideal quantiser with the
+       model's noise read 0.3 to 0.55 LSB by that method.
+     - minor
+     - The INL ramp has 5248 samples 0.05 LSB apart, captured in 82 segments
+       of 64 points between two codes above and below each segment, and the
+       DNL is printed beside the INL. A full capture and its repeat keep the
+       ``model_repeat`` check.
+     - ``model`` bench (``inl_lsb``, ``dnl_lsb``);
+       ``tests/test_modelcapture.py`` shows the floor: 0.00 LSB on an ideal
+       quantiser, 0.19 LSB with 0.1 LSB of noise (0.28 on the old ramp)
+     - run
+   * - E7
+     - ``.ci/run`` stopped with "externally-managed-environment" where
+       ``python3`` is the system interpreter.
+     - minor
+     - ``.ci/run`` makes a virtual environment under ``build/``, installs
+       pytest and matplotlib there and puts it first on ``PATH``, so every
+       Python step and command bench runs from it.
+     - ``.ci/run`` with ``PATH`` limited to the system directories
+     - run
+   * - E8
+     - The crossings left out the model's level runs and the proof.
+     - minor
+     - ``make crossings`` runs the level runs (``levels`` bench: EDGE, bow,
+       shift and the buffer terms), the proof's ramps and the pass at code
+       129, the pwm driver and the reference level besides the earlier
+       benches.
+     - ``make crossings``, recorded in the crossings document
+     - run
+   * - E9
+     - The controller's co-simulation logged 0 to 11 time reversals a run,
+       20 to 80 ps back, and the proof checked only the smp edges.
+     - minor
+     - Every edge of ph1, ph2, smp, rst2, rst3 and latch at the controller's
+       bridges is checked against the 400 MHz grid within 10 ps, and each
+       run prints its count of edges, of edges off the grid and of time
+       reversals.
+     - project rows ``proof_edges`` and ``power_edges`` (0 edges off the
+       grid); ``tests/test_edgegrid.py``
+     - run
+   * - P3
+     - The rows planned for the drawn reference did not see the layout: a
+       C-only extraction leaves the one-code settling unchanged, while each
+       fF from pwm onto the buffer's input adds about 0.6 mV of ripple, and
+       links between separately drawn cells would keep estimated loads.
+     - serious
+     - The reference is drawn as one cell (pwmdrv, refinv, reffilt and
+       refbuf) with a schematic assembled from their leaf netlists, so pwm,
+       the inverter output and the filter nodes are extracted beside their
+       neighbours, and the filter nodes are shielded.
+     - ``signoff/reference.toml``: the locked ``ripple`` row and the
+       project's ``stability``, ``level_error`` and ``pwm_delay_match`` rows
+       on the extracted reference and bias
+     - run
+   * - P6
+     - Equal skew between the level shifters cannot come from equal routes
+       and is not what the switches need.
+     - minor
+     - The rule is at least 1 ns of non-overlap of ph1 and ph2 at the switch
+       gates, with the gates held below 0.3 V in between.
+     - project row ``nonoverlap`` (at least 1.0 ns) in ``signoff/lshv.toml``,
+       on five extracted level shifters with the core's switch gates and
+       extracted wiring
+     - run
+   * - P7
+     - The EXTBlock step did not add rhigh's nSD, so reffilt, refbuf and bias
+       could not pass LVS.
+     - minor
+     - ``layout/extblock.py`` copies pSD onto nSD in every rhigh cell, as
+       the kit's rhigh PCell draws it, besides adding EXTBlock over every
+       resistor body.
+     - LVS of ``signoff/reference.toml``
      - run
