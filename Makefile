@@ -78,11 +78,25 @@ proof: build
 pytest:
 	python3 -m pytest -q tests
 
-# Everything that CI runs: the flow takes two cores beside the other builds and the tests
+# Everything that CI runs: the flow takes two cores beside the other builds and the tests, then the
+# drawn cells' sign-offs run side by side, each on its own cores, and the whole circuit's last
+SIGNOFF_CELLS := core reference lshv
+SIGNOFF_CORES_core := 3
+SIGNOFF_CORES_reference := 3
+SIGNOFF_CORES_lshv := 2
+.PHONY: $(SIGNOFF_CELLS:%=signoff-%)
+
 test:
 	$(MAKE) -j3 build layout flow pytest
-	signoff run signoff/core.toml
+	$(MAKE) -j3 $(SIGNOFF_CELLS:%=signoff-%)
 	signoff run signoff/skimpass.toml
+
+# Sign off one drawn cell, its log printed whole when it ends
+$(SIGNOFF_CELLS:%=signoff-%): signoff-%:
+	@mkdir -p build/logs
+	@echo "signoff run -j $(SIGNOFF_CORES_$*) signoff/$*.toml"
+	@signoff run -j $(SIGNOFF_CORES_$*) signoff/$*.toml > build/logs/signoff-$*.log 2>&1; \
+		status=$$?; cat build/logs/signoff-$*.log; exit $$status
 
 # Draw the sheet of the drawn cells and the core alone for the documents
 sheet: layout

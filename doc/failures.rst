@@ -256,3 +256,46 @@ noise bench of that time.
        controller draws 0.879 mW (sequential 0.436, clock tree 0.341,
        combinational 0.102 mW), and the worst setup slack at the slow corner
        fell from +0.278 to +0.060 ns.
+   * - pwm path
+     - With the pwm driver's first cut (two small inverters) the driver's own
+       delays matched within 9 ps, but each inverter output pulse still came
+       out 46 ps long at ss_cold (8 ps short at tt). The reference inverter's
+       NMOS has its source at vrefl, so its gate drive is only 0.88 V there,
+       and its falling edge lagged the rising one.
+     - The inverter's NMOS is as wide as its PMOS (8 um), and the driver's
+       second stage (12 um and 6 um) gives the inverter sharp edges. Each
+       pulse then lies within 10 ps of its width at every corner on the
+       schematic, and the driver's delays within 3 ps.
+   * - decision bench
+     - With the pattern at absolute levels from the quiet vref of the search,
+       the 1 mV point after a full-scale one read an effective overdrive of
+       only -0.83 mV at code 0 at ss_cold, because vref still carried the
+       full-scale point's residual at the next smp and latch edges.
+     - A probe point with the same history measures that residual, and the
+       counted point is aimed by it. The counted points read -0.97 to +1.02
+       mV at ss_cold.
+   * - bias layout
+     - The first drawn bias cell failed DRC: the metal1 of the 0.3 um diodes
+       was below the minimum area (M1.d), a via1 drawn over the rhigh
+       generator's own end via merged into a cut of illegal size (V1.a), a
+       diode source strip left a 0.17 um notch beside the gate contact bar
+       (M1.b), and a TopMetal1 via pad came 1.55 um from a capacitor plate,
+       where the kit's deck asks 1.64 um (TM1.b).
+     - The diode drains join their resistors on metal1 and the sources extend
+       away from the gates, the extra via is gone, and the vcm3 track moved
+       so that the pad keeps its distance.
+   * - lshv layout
+     - The first drawn level shifter failed DRC: the pSD of the long pull-up
+       and of the lv PMOS covered the well taps (pSD and Cnt.g1), gate drops
+       came 0.19 um from strip drops at the 0.78 um pitch of the hv PMOS
+       (M2.b), short strips of the narrow devices were below the minimum
+       metal area (M1.d, M2.d), and the input strap left a notch (M1.b).
+     - The pull-up and the lv tap moved away from each other, the PMOS gates
+       drop beside their strips, the short strips are longer and the strap is
+       flush with the gate strap.
+   * - coupling bench
+     - The storage-coupling row failed its first run, because signoff refuses
+       a command bench that reads no corner and prints the same figures at
+       every corner.
+     - The bench is marked as having no corner, with its reason.
+
