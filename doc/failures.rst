@@ -298,4 +298,28 @@ noise bench of that time.
        a command bench that reads no corner and prints the same figures at
        every corner.
      - The bench is marked as having no corner, with its reason.
+   * - reference layout
+     - The first drawn reference failed DRC: the resistor end pads were below
+       the Metal2 minimum area (M2.d), the buffer's input pair lay more than
+       20 um from a well tap (LU.a), and the two lv wells were 1 um apart
+       (NW.b1, NBL.c, NBL.d). The PMOS dummies' gates were left open, because
+       the shared dummy tie assumes a gate contact on top, and lv gate vias of
+       an NMOS and the PMOS above it landed 0.31 um apart (V2.b, M2.b).
+     - Metal2 grows at each resistor pad, a tap row sits above the PMOS row,
+       the wells are 3.3 um apart, the PMOS dummies are tied through their
+       lower gate contact, and each PMOS is placed on its NMOS's first drain
+       strip.
+   * - reference layout, stability
+     - The buffer's loop gain read -57 degrees of phase margin at tt on the
+       first extraction. C1's plates (mid) sat beside the decoupling
+       capacitor's (vref) with 4.2 fF between them, so near the crossover the
+       bench's source reached vref through that path rather than through the
+       buffer's input.
+     - C1's units fill their own rows behind a grounded TopMetal1 guard, and
+       mid couples less than 0.02 fF to vref. The margin is 69.1, 72.5 and
+       63.6 degrees at tt, ss_cold and ff_hot on the extraction.
+   * - reference layout, LVS
+     - Moving the zero resistor put its pad on the drain drop of a pair
+       device, and LVS found g and dn shorted.
+     - The zero resistor sits in the gap between the two halves of the pair.
 
