@@ -115,7 +115,7 @@ vvrefl vrefl 0 0.2
 xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
 
 * filter preset at the code level ({level:.6f} V)
-{whole.preset_lines(level)}"""
+{whole.preset_lines(level, settings)}"""
     phases = "\n".join(phase_source(name, vdd) for name in PHASES)
     return deck_text(title, settings, vin_lines, reference, phases, analysis, extra)
 

@@ -140,7 +140,7 @@ def step_deck(settings):
     vdd = float(settings["SIGNOFF_VDD"])
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = Path(settings["SIGNOFF_HEADER"]).read_text()
-    saves = "v(xref.square) v(xref.xfilt.mid) v(xref.filtered)"
+    saves = f"v(xref.square) v(xref.{whole.filter_node(settings)}) v(xref.filtered)"
     return f"""* skimpass reference filter step
 {header}
 {whole.netlist_includes(settings)}

@@ -51,7 +51,7 @@ xcp topp 0 cap_cmim w=10e-6 l=10e-6 m=1
 xcn topn 0 cap_cmim w=10e-6 l=10e-6 m=1
 
 * filter preset at the code level
-.ic v(xref.xfilt.mid)={level:.6f} v(xref.filtered)={level:.6f}
+{whole.preset_lines(level, settings, "xref")}
 .option method=gear
 .control
 set num_threads=1

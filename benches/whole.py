@@ -139,7 +139,7 @@ rsource vin_src vin 1k
 xdut vin vrefh vrefl ibias pwm ph1 ph2 smp rst2 rst3 latch dout vref vdd vddh 0 skimpass
 {controller_lines(vvp, vdd)}
 * filter preset at the code level
-{preset_lines(level)}
+{preset_lines(level, settings)}
 {extra}
 .option method=gear
 .control
@@ -186,8 +186,24 @@ def check_edges(folder, columns, first, vdd):
     return count, len(missed), reversals
 
 
-def preset_lines(level):
-    nodes = ["xdut.xref.xfilt.mid", "xdut.xref.filtered"]
+def filter_node(settings):
+    """Return the node between R1 and R2 inside the reference as the netlist names it.
+
+    The assembled schematic keeps the filter as instance xfilt (xfilt.mid), and
+    the flat extraction names the net after it (xfilt_mid). An .ic on a node
+    that does not exist is dropped with no more than a warning, which would
+    leave the filter unpreset.
+    """
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    cells = spicenet.subcircuits(netlist.read_text())
+    if "reference" not in cells:
+        raise SimulationError(f"{netlist} defines no subcircuit reference")
+    names = {found[0] for found in map(spicenet.instance, cells["reference"].lines) if found}
+    return "xfilt.mid" if "xfilt" in names else "xfilt_mid"
+
+
+def preset_lines(level, settings, prefix="xdut.xref"):
+    nodes = [f"{prefix}.{filter_node(settings)}", f"{prefix}.filtered"]
     return "\n".join(f".ic v({node})={level:.6f}" for node in nodes)
 
 

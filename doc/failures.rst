@@ -322,4 +322,13 @@ noise bench of that time.
      - Moving the zero resistor put its pad on the drain drop of a pair
        device, and LVS found g and dn shorted.
      - The zero resistor sits in the gap between the two halves of the pair.
+   * - core benches on the drawn reference
+     - The first decision run on the extracted reference at ff_hot found vref
+       10 mV above the code level at code 128 and 50 mV above it after a
+       full-scale point. The filter preset named the node between R1 and R2
+       as in the schematic (xfilt.mid), which the flat extraction calls
+       xfilt_mid, and ngspice dropped the .ic with a warning, so the first
+       filter node started from the inverter's level.
+     - The command benches name the node as the netlist that they simulate
+       names it.
 

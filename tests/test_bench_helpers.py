@@ -249,3 +249,17 @@ def test_core_source_tells_schematic_from_extraction(tmp_path):
     (tmp_path / "none.spice").write_text(".subckt bias a\n.ends\n")
     with pytest.raises(whole.SimulationError):
         corebench.core_source({"SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+
+
+def test_filter_node_follows_the_netlist(tmp_path):
+    print("whole: the filter node is xfilt.mid in the schematic and xfilt_mid in the extraction")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt reference pwm vref vss\nxfilt square filtered vss reffilt\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt reference pwm vref vss\nXR1 square xfilt_mid vss rhigh w=0.5u l=30u\n.ends\n")
+    assert whole.filter_node({"SIGNOFF_NETLIST": str(schematic)}) == "xfilt.mid"
+    assert whole.filter_node({"SIGNOFF_NETLIST": str(flat)}) == "xfilt_mid"
+    lines = whole.preset_lines(0.6, {"SIGNOFF_NETLIST": str(flat)})
+    assert lines == ".ic v(xdut.xref.xfilt_mid)=0.600000\n.ic v(xdut.xref.filtered)=0.600000"
+    with pytest.raises(whole.SimulationError, match="no subcircuit reference"):
+        whole.filter_node({"SIGNOFF_NETLIST": str(write_netlist(tmp_path / "core.spice", ["core"])["SIGNOFF_NETLIST"])})

@@ -33,6 +33,7 @@ def test_edges_are_the_smp_fall_and_the_latch_rise():
 
 
 def test_level_deck_saves_only_its_nodes(monkeypatch):
+    monkeypatch.setattr(whole, "filter_node", lambda settings: "xfilt.mid")
     monkeypatch.setattr(corebench, "deck_text", lambda title, settings, vin, reference, phases, analysis, extra:
                         "\n".join([title, vin, reference, analysis]))
     text = model.level_deck(SETTINGS, 240)
@@ -45,11 +46,12 @@ def test_step_deck_switches_pwm_once(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
     monkeypatch.setattr(whole, "netlist_includes", lambda settings: "* netlist")
+    monkeypatch.setattr(whole, "filter_node", lambda settings: "xfilt_mid")
     text = model.step_deck({"SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": str(header)})
     rows = re.search(r"^vpwm pwm_r 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
     assert rows == ["0", "1.2", "200n", "1.2", "200.05n", "0"]
     assert "sg13g2_buf" in text and "pulse" not in text
-    assert "save v(xref.square) v(xref.xfilt.mid) v(xref.filtered)" in text
+    assert "save v(xref.square) v(xref.xfilt_mid) v(xref.filtered)" in text
 
 
 def test_a_missing_capture_module_fails_before_any_run(monkeypatch):
