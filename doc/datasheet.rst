@@ -257,8 +257,9 @@ NOISE_V from a fixed seed, and it reaches dout DELAY_NS after the latch edge.
    * - Parameter
      - Transistor run it comes from
    * - TAU1_NS, TAU2_NS
-     - a step of the reference (bias, refinv, reffilt, refbuf, loaded by both
-       sampling capacitors) with the inverter input held and switched once.
+     - a step of the reference (bias and the drawn reference with its pwm
+       driver, loaded by both sampling capacitors) with pwm held and switched
+       once.
        The two poles of the fitted step give R1 C1 and R2 C2 with r = C2 / C1
        from the filter's cap_cmim sizes.
    * - EDGE_NS, BOW_V, SHIFT_V
@@ -281,24 +282,27 @@ NOISE_V from a fixed seed, and it reaches dout DELAY_NS after the latch edge.
    * - NOISE_V
      - the input-referred noise estimate of the ``noise`` bench
 
-The model's trip at code 128 is found by the same successive approximation,
-with the same timing after the filter preset, and is compared with the
-transistors' trip in the row ``model_trip``.
+The row ``model_trip`` compares the model with transistor runs that gave it no
+parameter. Two more trip searches through the whole chain run at codes 64 and
+192, which neither the code-128 search nor the level fit uses, and the model's
+trip at each is found by the same successive approximation with the same
+timing after the filter preset. The row takes the worse of the two.
 
-The INL is taken from 16 slow-ramp captures of 64 points, run back to back from
-code 255 to code 0 with a one-code wait of 10 periods. Each ramp spans 0.19 to
-1.01 V, and successive ramps are shifted by 1/16 of the point spacing, so
-every code gets about four samples. Each transition level T(k) is found by the
-ramp histogram (the lowest vin plus the sample spacing times the number of
-samples below code k). The INL is the end-point INL, the distance of T(k) from
-the line through T(1) and T(255) in LSB of that line, and the row takes its
-largest magnitude over codes 1 to 255. Note that four samples a code with the
-comparator's noise resolve each transition to the sample spacing of 0.26 LSB,
-and an ideal quantiser with the same offset and noise reads 0.3 to 0.55 LSB by
-this method. Both capture lanes then
-repeat their first capture after a capture that ended at code 0, and the
-project row ``model_repeat`` counts the points whose code moved by more than
-one code.
+The INL is taken from a slow ramp of 5248 samples 0.05 LSB apart, from 2 LSB
+below the bottom of the range to 2 LSB above the top, so that every transition
+is resolved to 0.05 LSB. It is captured in 82 segments of 64 points, each from
+two codes above its highest sample down to two codes below its lowest, with a
+one-code wait of 10 periods. Each transition level T(k) is found by the ramp
+histogram (the lowest vin plus the sample spacing times the number of samples
+below code k). The INL is the end-point INL, the distance of T(k) from the line
+through T(1) and T(255) in LSB of that line, and the row takes its largest
+magnitude over codes 1 to 255. The DNL, the width T(k + 1) - T(k) less one
+LSB of that line, is printed beside it. On an ideal quantiser the method reads
+0.00 LSB, and with the comparator's noise of 0.1 LSB rms it reads up to
+0.19 LSB (``tests/test_modelcapture.py``), so an INL below about 0.2 LSB is
+the method's floor. Both capture lanes then run one full capture from code 255
+to code 0 and repeat it, and the project row ``model_repeat`` counts the
+points whose code moved by more than one code.
 
 The SNDR is taken from one 64-point capture of a -1 dBFS sine with 7 cycles in
 the period, each code converted to its mid-level.

@@ -33,8 +33,9 @@ def test_model_and_offset_plots_write_png(tmp_path):
     for corner in plots.CORNERS:
         folder = tmp_path / "model" / corner
         (folder / "capture").mkdir(parents=True)
-        rows = [f"{code} {0.2 + plots.LSB * code:.6f} {0.1 * math.sin(code / 40):+.4f}" for code in range(1, 256)]
-        (folder / "inl.txt").write_text("# code transition_v inl_lsb\n" + "\n".join(rows) + "\n")
+        rows = [f"{code} {0.2 + plots.LSB * code:.6f} {0.1 * math.sin(code / 40):+.4f} "
+                f"{0.05 * math.cos(code / 40) if code < 255 else math.nan:+.4f}" for code in range(1, 256)]
+        (folder / "inl.txt").write_text("# code transition_v inl_lsb dnl_lsb\n" + "\n".join(rows) + "\n")
         sine = [f"{point} 0.6 {int(128 + 100 * math.sin(2 * math.pi * 7 * point / 64))}" for point in range(64)]
         (folder / "capture" / "sine.txt").write_text("# point vin_v code\n" + "\n".join(sine) + "\n")
         for seed in range(1, 4):

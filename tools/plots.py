@@ -86,17 +86,20 @@ def read_rows(path, columns):
 
 
 def inl_plot(run, out):
-    """Draw the end-point INL of the model's slow-ramp captures at each corner."""
-    figure, axis = plt.subplots(figsize=(8, 4), dpi=100)
+    """Draw the end-point INL and DNL of the model's slow-ramp capture at each corner."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5.5), dpi=100, sharex=True)
     for corner in CORNERS:
-        rows = read_rows(Path(run) / corner / "inl.txt", 3)
-        axis.plot([row[0] for row in rows], [row[2] for row in rows], linewidth=1, label=corner)
-    axis.axhspan(-1, 1, color="tab:green", alpha=0.1, label="limit")
-    axis.set_xlim(0, 256)
-    axis.set_xlabel("code")
-    axis.set_ylabel("INL (LSB)")
-    axis.set_title("Model: end-point INL of 16 slow-ramp captures")
-    axis.legend(fontsize=8)
+        rows = read_rows(Path(run) / corner / "inl.txt", 4)
+        top.plot([row[0] for row in rows], [row[2] for row in rows], linewidth=1, label=corner)
+        widths = [row for row in rows if row[3] == row[3]]
+        bottom.plot([row[0] for row in widths], [row[3] for row in widths], linewidth=1, label=corner)
+    top.axhspan(-1, 1, color="tab:green", alpha=0.1, label="INL limit")
+    top.set_ylabel("INL (LSB)")
+    top.set_title("Model: end-point INL and DNL of a slow ramp, 0.05 LSB a sample")
+    top.legend(fontsize=8)
+    bottom.set_xlim(0, 256)
+    bottom.set_xlabel("code")
+    bottom.set_ylabel("DNL (LSB)")
     figure.tight_layout()
     figure.savefig(out)
     print(f"plots: wrote {out}")
