@@ -107,22 +107,23 @@ sheet: layout
 plots:
 	python3 tools/plots.py build/signoff/skimpass/spec
 
-# Run each block's shortest bench once at each crossing, the core's decision last
+# Run each block's shortest bench once at each crossing, the crossings side by side
 CROSSINGS := ss_cold_bcs ff_hot_low ss_hot_low ff_cold_high
 CROSSING_BENCHES := startup stability step ripple pwmdrv reflevel overdrive levels decision proof
+.PHONY: $(CROSSINGS:%=crossing-%)
 
 crossings: build layout
 	@mkdir -p build/crossings
+	$(MAKE) -k -j4 $(CROSSINGS:%=crossing-%)
+
+$(CROSSINGS:%=crossing-%): crossing-%:
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-		for corner in $(CROSSINGS); do \
-			echo "crossings: $$bench at $$corner"; \
-			signoff sim crossings/crossings.toml $$bench --corner $$corner \
-				--out build/crossings/$$bench/$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
-				|| status=1; \
-			grep -E "^row |^$$bench $$corner:" build/crossings/$$bench-$$corner.log \
-				|| tail -5 build/crossings/$$bench-$$corner.log; \
-		done; \
+		echo "crossings: $$bench at $*"; \
+		signoff sim crossings/crossings.toml $$bench --corner $* \
+			--out build/crossings/$$bench/$* > build/crossings/$$bench-$*.log 2>&1 || status=1; \
+		grep -E "^row |^$$bench $*:" build/crossings/$$bench-$*.log \
+			|| tail -5 build/crossings/$$bench-$*.log; \
 	done; \
 	exit $$status
 
