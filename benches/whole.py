@@ -207,22 +207,32 @@ def preset_lines(level, settings, prefix="xdut.xref"):
     return "\n".join(f".ic v({node})={level:.6f}" for node in nodes)
 
 
+# Retries of a run that stops on a time step too small, in order: a tighter relative tolerance,
+# then that with a 1 TOhm shunt from every node, which moves the 2 MOhm filter output by 2 ppm
+RETRIES = ["reltol=1e-4", "reltol=1e-4 rshunt=1e12"]
+
+
 def run_one(folder, text, config, timeout_s, expect=("waves.txt",)):
     """Run one deck in its own folder and return (folder, cpu seconds).
 
-    A run that stops with a time step too small is run once more with a tighter
-    relative tolerance, which ngspice needs now and then with these models.
+    A run that stops with a time step too small, which ngspice does now and
+    then with these models (most often in the operating point at ss_cold), is
+    run again with each of RETRIES in turn, and each retry is printed.
     """
-    try:
+    marker = ".option method=gear\n"
+    if marker not in text:
         return run_once(folder, text, config, timeout_s, expect)
-    except StepError:
-        tight = text.replace(".option method=gear\n", ".option method=gear reltol=1e-4\n")
-        if tight == text:
-            raise SimulationError(f"ngspice stopped on a time step too small in {folder}")
-        print(f"note: {Path(folder).name} stopped on a time step too small, so it is run again "
-              "with reltol=1e-4", flush=True)
-        folder_used, cpu = run_once(folder, tight, config, timeout_s, expect)
-        return folder_used, cpu
+    for options in [""] + RETRIES:
+        deck = text.replace(marker, f".option method=gear {options}\n") if options else text
+        try:
+            return run_once(folder, deck, config, timeout_s, expect)
+        except StepError:
+            if options == RETRIES[-1]:
+                raise SimulationError(f"ngspice stopped on a time step too small in {folder}, "
+                                      f"also with {options}")
+            following = RETRIES[RETRIES.index(options) + 1] if options else RETRIES[0]
+            print(f"note: {Path(folder).name} stopped on a time step too small, so it is run again "
+                  f"with {following}", flush=True)
 
 
 class StepError(SimulationError):

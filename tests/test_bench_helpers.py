@@ -263,3 +263,27 @@ def test_filter_node_follows_the_netlist(tmp_path):
     assert lines == ".ic v(xdut.xref.xfilt_mid)=0.600000\n.ic v(xdut.xref.filtered)=0.600000"
     with pytest.raises(whole.SimulationError, match="no subcircuit reference"):
         whole.filter_node({"SIGNOFF_NETLIST": str(write_netlist(tmp_path / "core.spice", ["core"])["SIGNOFF_NETLIST"])})
+
+
+def test_a_stalled_run_is_retried_with_each_option_in_turn(monkeypatch, tmp_path):
+    print("whole: a run that stalls twice is run a third time with a node shunt")
+    decks = []
+
+    def stalls(times):
+        def run(folder, text, config, timeout_s, expect):
+            decks.append(text)
+            if len(decks) <= times:
+                raise whole.StepError("time step too small")
+            return folder, 1.0
+        return run
+
+    text = "* deck\n.option method=gear\n.end\n"
+    monkeypatch.setattr(whole, "run_once", stalls(2))
+    assert whole.run_one(tmp_path, text, None, 10) == (tmp_path, 1.0)
+    assert [line for deck in decks for line in deck.splitlines() if line.startswith(".option")] == [
+        ".option method=gear", ".option method=gear reltol=1e-4", ".option method=gear reltol=1e-4 rshunt=1e12"]
+    decks.clear()
+    monkeypatch.setattr(whole, "run_once", stalls(3))
+    with pytest.raises(whole.SimulationError, match="also with reltol=1e-4 rshunt=1e12"):
+        whole.run_one(tmp_path, text, None, 10)
+    assert len(decks) == 3
