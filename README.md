@@ -10,11 +10,11 @@ is the level at which its stored bit turns from 0 to 1. Full scale is 0.2 to
 1.0 V, so 1 LSB is 3.125 mV.
 
 ```
- vin ───────────────────────────────┐
-                                    v
- vrefh,vrefl ─> refinv ─> reffilt ─> refbuf ─> scin ─> preamp ─> oos ─> preamp ─> oos ─> strongarm ─> dout
-                 ^ pwm                ^ vbp_h   ^ ph1,ph2,smp             ^ rst2            ^ rst3      ^ latch
- ibias ─> bias ─────────────────────────┘       lshv x5 (3.3 V) <──────── skimpass_ctrl (400 MHz) <─ dout
+ vin ──────────────────────────────────────────┐
+                                               v
+ vrefh,vrefl ─> pwmdrv ─> refinv ─> reffilt ─> refbuf ─> scin ─> preamp ─> oos ─> preamp ─> oos ─> strongarm ─> dout
+                 ^ pwm                          ^ vbp_h   ^ ph1,ph2,smp             ^ rst2            ^ rst3      ^ latch
+ ibias ─> bias ─────────────────────────────────┘       lshv x5 (3.3 V) <──────── skimpass_ctrl (400 MHz) <─ dout
 ```
 
 The input is a cross-coupled pair of 150 fF capacitors with bottom-plate
@@ -23,42 +23,55 @@ the reverse, so the preamplifier sees twice the difference and no common-mode
 step at any code. Two resistor-loaded preamplifiers store their own output
 offsets on the coupling capacitors of the next stage, and a StrongARM latch
 with an SR output decides. The reference is the duty cycle of a 400 MHz stream
-whose 256-cycle period is cut into 16 segments, filtered by two rhigh and
-cap_cmim poles near 40 kHz and buffered by a PMOS-input Miller amplifier.
+whose 256-cycle period is cut into 16 segments. A two-inverter driver
+(pwmdrv) with matched rising and falling delays drives the reference inverter,
+whose output is filtered by two rhigh and cap_cmim poles near 40 kHz and
+buffered by a PMOS-input Miller amplifier.
+
+Every analog block is drawn in Magic and simulated from its extraction: the
+comparator core, the reference (pwmdrv, refinv, reffilt and refbuf as one
+cell), the bias cell and the level shifter, which is placed five times.
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit f3e89a8,
-which runs `signoff run signoff/core.toml` and `signoff run
-signoff/skimpass.toml`. Both end in `SIGNOFF PASS`. The comparator core (scin
-to strongarm) is simulated from the capacitance-only extraction of its drawn
-layout in every row that uses it. The level shifters, bias and reference are
-simulated from their schematics with estimated wire loads. The model rows come
-from the real-number model with its parameters from transistor runs at the same
-corner, and the controller rows from its RTL or its routed netlist. The corners
-are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, resistors and
-capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs). `signoff/pending` holds
-no open item.
+Every figure below is from one clean-clone run of `.ci/run` with an empty HOME
+on commit 6e10438, which runs `signoff run` on `signoff/core.toml`,
+`signoff/reference.toml`, `signoff/lshv.toml` and `signoff/skimpass.toml`.
+All four end in `SIGNOFF PASS`, and `signoff/pending` holds no open item. Each
+cell is simulated from the capacitance-only extraction of its drawn layout in
+every row that uses it, and only the routes between the cells keep estimated
+wire loads (`spice/skimpass.spice`). The model rows come from the real-number
+model with its parameters from transistor runs at the same corner, and the
+controller rows from its RTL or its routed netlist. The corners are tt (1.2 V,
+3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, resistors and capacitors wcs) and
+ff_hot (1.32 V, 3.6 V, 125 C, bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | whole circuit with the controller, extracted core |
-| Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.0 ns | 6.0 ns | 6.25 ns | same runs |
-| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.256 mV (mean +1.66) | 0.194 mV (mean +1.35) | 0.379 mV (mean +2.00) | extracted core |
-| Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 3.05 mV | 3.03 mV | 3.08 mV | extracted core |
-| Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.297 | 0.250 | 0.365 | extracted core, schematic buffer |
-| Noise, stretch (`noise_stretch`) | 0.35 mV rms | met | met | missed (0.365) | same runs |
-| Decision at 1 mV after full scale (`decision`, both configurations) | 2 ns | 0.50 ns | 0.72 ns | 0.38 ns | extracted core |
-| Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | extracted core |
-| Switch gate while vdd is absent (`startup`) | 0.3 V | 0.072 V | 0.086 V | 0.057 V | schematic |
-| Reference ripple at code 128 (`ripple`) | 0.8 mV p-p | 0.028 | 0.015 | 0.010 | schematic |
-| One-code step settled to 1/4 LSB (`step`) | 30 us | 12.0 us | 19.2 us | 6.5 us | schematic |
-| Buffer phase margin (`stability`) | 60 deg | 70.4 | 73.9 | 64.8 | schematic |
-| Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | extracted core |
-| Power at tt (`power`) | 2.0 mW | 1.515 mW: analog 0.636 (vdd 0.206, vddh 0.429), controller 0.879 | | | whole circuit with the extracted core, and the routed controller with the activity of a capture |
-| INL of a slow-ramp capture (`inl`) | 1 LSB | 0.48 | 0.79 | 0.48 | model |
-| Model trip against transistor trip at code 128 (`model_trip`) | 0.3 LSB | 0.014 | 0.055 | 0.077 | model against extracted core and schematic reference |
-| SNDR of a -1 dBFS sine capture (`sndr`, stretch) | 46 dB | 48.5 | 48.9 | 48.0 | model |
+| Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | whole circuit, extracted cells, controller in d_cosim |
+| Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.0 ns | 6.25 ns | 6.25 ns | same runs |
+| Phase and latch edges off the 400 MHz grid (project rows `proof_edges`, `power_edges`) | 0 | 0 (33 time reversals) | 0 (40) | 0 (10) | same runs and the power run (0, 5 reversals) |
+| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.250 mV | 0.181 mV | 0.405 mV | extracted cells |
+| Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 3.06 mV | 3.03 mV | 3.10 mV | extracted cells |
+| Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.291 | 0.245 | 0.357 | extracted cells |
+| Noise, stretch (`noise_stretch`) | 0.35 mV rms | met | met | missed (0.357) | same runs |
+| Decision at 1 mV effective overdrive after full scale (`decision`, in `core` and `skimpass`) | 2 ns | 0.50 ns | 0.74 ns | 0.38 ns | extracted cells |
+| Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | extracted cells |
+| Storage-node coupling, worst pair difference (project row `storage_coupling`) | 0.2 fF | 0.039 | 0.039 | 0.039 | extracted core |
+| Switch gate while vdd is absent (`startup`, in `lshv` and `skimpass`) | 0.3 V | 0.136 V | 0.156 V | 0.113 V | extracted level shifter |
+| Non-overlap of ph1 and ph2 at the switch gates (project row `nonoverlap`) | 1 ns | 1.81 ns | 1.80 ns | 1.76 ns | five extracted level shifters |
+| Reference ripple at code 128 (`ripple`, in `reference`) | 0.8 mV p-p | 0.016 | 0.030 | 0.038 | extracted reference and bias |
+| Reference ripple at code 128 (`ripple`, in `skimpass`) | 0.8 mV p-p | 0.046 | 0.015 | 0.037 | same cells, kit buffer from its plain netlist |
+| One-code step settled to 1/4 LSB (`step`) | 30 us | 12.1 us | 19.6 us | 6.3 us | extracted reference and bias |
+| Buffer phase margin (`stability`, locked in `skimpass`, project row in `reference`) | 60 deg | 69.1 | 72.5 | 63.6 | extracted reference and bias |
+| Reference level error at codes 0, 8, 16, 128, 240, 255 (project row `level_error`) | 0.3 LSB | 0.19 | 0.06 | 0.24 | extracted reference and bias |
+| pwm driver, rising less falling delay (project row `pwm_delay_match`) | 10 ps | 1.2 ps | 0.5 ps | 1.9 ps | extracted reference |
+| Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | extracted cells |
+| Power at tt (`power`) | 2.0 mW | 1.542 mW: analog 0.662 (vdd 0.209, vddh 0.453), controller 0.879 | | | whole circuit with extracted cells, and the routed controller with the activity of a capture |
+| INL of a slow-ramp capture, 0.05 LSB a sample (`inl`) | 1 LSB | 0.18 | 0.28 | 0.25 | model |
+| DNL of the same capture (printed) | none | 0.20 | 0.15 | 0.20 | model |
+| Model trip against transistor trip at codes 64 and 192 (`model_trip`) | 0.3 LSB | 0.062 | 0.102 | 0.072 | model against extracted cells |
+| SNDR of a -1 dBFS sine capture (`sndr`, stretch) | 46 dB | 48.2 | 48.5 | 48.0 | model |
 | Points moved in a capture repeated after a full capture (project row `model_repeat`) | 0 | 0 | 0 | 0 | model |
 | Logic bench failures (`logic_bench`) | 0 | 0 | | | RTL and model in Verilator |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | RTL in Icarus |
@@ -66,71 +79,126 @@ no open item.
 | Hold slack, same (`flow_hold`) | 0 ns | +0.067 ns (fast) | | | routed controller |
 | Route violations (`flow_route`) | 0 | 0 | | | routed controller |
 | Controller start case (project row `ctrl_start_case`) | 0 failures | 0 | | | RTL in Icarus |
-| Core DRC errors, LVS (`signoff/core.toml`) | 0, match | 0, match | | | drawn core |
+| DRC errors, LVS (`core`, `reference`, `lshv`) | 0, match | 0, match | | | drawn cells |
 
 The planted faults are all caught: the refbuf Miller capacitor drawn 2 um
-wide fails `stability` (-5.6 deg), the preamplifier dummy on the tail track
-fails the core's LVS, R1 of the filter drawn ten times too long fails `inl`
-(10.6 LSB at ss_cold), and the memory's clock gate without its clear fails
-`logic_bench` (114 failures).
+wide (schematic and layout) fails `stability`, the preamplifier dummy on the
+tail track fails the core's LVS, R1 of the filter drawn ten times too long
+(schematic and layout) fails `inl`, the comparator model without its offset
+term fails `model_trip`, and the memory's clock gate without its clear fails
+`logic_bench`. The model fault is caught at tt alone, where the trip
+error reads 0.302 LSB; at ss_cold and ff_hot it reads 0.262 and 0.214 LSB,
+because the comparator offset that it drops (0.53 to 0.86 mV) is smaller than
+the rows 0.94 mV.
 
-The sign-off table labels the rows of `signoff/skimpass.toml` "on the
-schematic", because each of those benches also simulates schematic cells (the
-bias and the reference). The netlist column above says which netlist each row
-takes for the core. The benches print it too ("core from its extracted
-layout").
+The sign-off tables label the plain decks of `signoff/skimpass.toml`
+(startup, ripple, step, stability) "on the schematic", because signoff takes
+the kit's standard cells that those decks use from their plain netlists
+there. The cells of the IP are the extracted ones in every row, as the netlist
+column of each run shows. The two ripple rows differ only in that: the kit
+buffer that stands for the controller's pwm output is the kit's extracted
+layout in `signoff/reference.toml` and its plain netlist in
+`signoff/skimpass.toml`.
 
 The noise is an estimate from `.noise` and sampled kT/C, with the operating
 point of each state set at the end of track. Its largest term is the reference
-buffer (0.214, 0.187 and 0.245 mV). The stretch row of 0.35 mV is met at tt and
-ss_cold and missed at ff_hot (0.365 mV) after three recorded attempts on the
-buffer. alpha, the share of the sampled difference that reaches the first
-preamplifier, is 0.826, 0.830 and 0.821 on the extracted core.
+buffer (0.209, 0.183 and 0.240 mV). The stretch row of 0.35 mV is met at tt and
+ss_cold and missed at ff_hot (0.357 mV), as it was before the blocks were drawn
+(0.365 mV, after three recorded attempts on the buffer). alpha, the share of
+the sampled difference that reaches the first preamplifier, is 0.826, 0.829 and
+0.821.
 
-The core benches drive vref from the IP's own bias and reference, so the kick
-that vref still carries at the latch edge (1.8 to 2.7 mV in the proof) is part
-of the measured trip. The trip found by the decision bench at codes 0, 128 and
-255 is 1.78, 1.59 and 1.41 mV at tt (1.47 to 1.09 mV at ss_cold, 2.03 to
-1.72 mV at ff_hot), and the proof's ramps give 1.4, 1.4 and 2.1 mV at their
-coarser 0.7 mV resolution. vref at the smp edges lies within 0.15, 0.43 and
-0.41 mV of the code level.
+The core benches drive vref from the IP's own bias and reference. The trip
+found by the decision bench at codes 0, 128 and 255 is 1.84, 1.66 and 1.41 mV
+at tt against vref at the quiet tick (1.53 to 1.09 mV at ss_cold, 2.03 to
+1.72 mV at ff_hot). Each counted 1 mV point of that bench lies within 1.0 +-
+0.1 mV of the trip against vref at its own smp and latch edges, and the bench
+prints that effective overdrive for every decision.
+
+The model's pulse-edge error EDGE is -8.4, +17.5 and -8.5 ps at tt, ss_cold and
+ff_hot with the pwm driver, against 14.5, 63.1 and -0.6 ps with the plain kit
+buffer that drove pwm before. The comparator offset OFFSET_V (0.75, 0.53 and
+0.86 mV) comes from the code-128 search, and `model_trip` compares at codes 64
+and 192, which no fit uses: there the transistors trip at 401.66 and 801.41 mV
+at tt and the model at 401.47 and 801.34 mV.
 
 ![Proof capture at tt](doc/proof_tt.png)
 
 The proof plot shows vin at the sampler (with the kicks of each track start)
 and the bit stored at each of the 16 points for the three preset codes. The
 step plot shows the reference settling from code 128 to 129 at ss_cold. Both
-are drawn by `make plots` (`tools/plots.py`) from the CI run above, with the
-extracted core. The same command draws the model's INL and sine spectrum and
-the offset histogram, which `doc/datasheet.rst` shows with the model, the
-controller and the timing of a capture.
+are drawn by `make plots` (`tools/plots.py`) from the CI run above. The same
+command draws the model's INL and DNL and sine spectrum and the offset
+histogram, which `doc/datasheet.rst` shows with the model, the controller and
+the timing of a capture.
 
 ![Reference step at ss_cold](doc/step_ss_cold.png)
 
-## Drawn core
+## Drawn cells
 
-The comparator core is drawn by one Magic script, `layout/core.tcl`, with the
-kit's device generators. Its area is 8064 um^2 and its extraction adds
-245.5 fF of wiring (`signoff run signoff/core.toml`).
+Each cell is drawn by one Magic script in `layout/` with the kit's device
+generators and the shared primitives of `layout/draw.tcl`. `make layout`
+writes `build/layout/CELL.gds`, and `layout/extblock.py` then adds EXTBlock
+over every resistor body and nSD over every rhigh, which Magic leaves out. The
+leaf schematics follow the drawn units, so LVS compares like with like.
 
-![Comparator core layout](doc/core_layout.png)
+| Cell | Size | Area | Wiring of its extraction | Configuration |
+|---|---|---|---|---|
+| `core` | 179.6 x 44.9 um | 8,064 um^2 | 268.6 fF | `signoff/core.toml` |
+| `reference` | 145.0 x 140.1 um | 20,314 um^2 | 494.8 fF | `signoff/reference.toml` |
+| `bias` | 120.4 x 40.1 um | 4,828 um^2 | 84.1 fF | `signoff/reference.toml` |
+| `lshv` | 26.0 x 12.5 um | 325 um^2, placed five times | 33.3 fF | `signoff/lshv.toml` |
+| IP, sum of the cells | | 34,831 um^2 (0.035 mm^2) | | |
 
-From left to right: the sampling array, the first preamplifier and its storage
+The sum leaves out the routes between the cells, which are not drawn. It is
+above the plan's target of 0.03 mm^2, mostly because of the reference, whose
+15 cap_cmim units (10 pF, 2 pF, the 2 pF decoupling and the Miller capacitor)
+and a row of 22 rhigh segments take twice their device area.
+
+![Drawn cells](doc/cells_layout.png)
+
+The core holds the sampling array, the first preamplifier and its storage
 capacitors, the second preamplifier and its storage capacitors, and the
-StrongARM latch. Each 150 fF sampling capacitor is four units in a
-common-centroid array (ABBA over BAAB) inside a ring of dummy units, with the
-top plates (TopMetal1) on the comparator side and strapped on TopMetal2 over
-the array. Each top plate carries about 15 fF of wiring. The first
-preamplifier's pair is common-centroid with dummies at both ends, and the
-second preamplifier's pair and the latch's pair are interdigitated with
-dummies. The load resistors of each preamplifier are interdigitated, and the
-two storage capacitors of each stage sit side by side. The leaf schematics
-follow the drawn units, so LVS compares like with like.
+StrongARM latch, from left to right. Each 150 fF sampling capacitor is four
+units in a common-centroid array (ABBA over BAAB) inside a ring of dummy
+units. The input pairs of both preamplifiers and of the latch are
+common-centroid (ABBA) with dummies at both ends. Each pair of storage nodes
+runs between two grounded metal3 shields, so that no bias or reset line
+couples to one node of a pair more than 0.04 fF beyond the other.
+
+The reference holds pwmdrv and refinv on the left, with the inverter rails on
+1.2 um buses, one row of rhigh segments for R1 (4 segments) and R2 (16) with
+dummy segments at both ends, and the buffer on the right. The buffer's input
+pair is common-centroid between dummies, its NMOS mirror interdigitated, and
+the zero resistor and Miller capacitor sit beside the output stage. The
+capacitor array sits above on a grounded Metal5 sheet, with C1's ten units in
+rows of their own behind a grounded TopMetal1 guard, so that the first filter
+node couples under 0.02 fF to vref. The extraction shows no capacitance from
+pwm, the driver's output or the inverter output onto the buffer's input.
+
+The bias cell holds its NMOS and PMOS mirror rows with dummies at both ends,
+the hv cascode and the hv PMOS diode in wells of their own, and each
+reset-voltage diode and rhigh beside its capacitor. The level shifter is one
+compact row of NMOS under a row of PMOS, with the lv input inverter in its own
+well at the left edge.
 
 The crossings of the specification's ranges (slow transistors with fast
 passives, fast and slow at low supply in the heat, fast and cold at high
-supply) are run outside CI by `make crossings`. Every row held at every
-crossing, as `doc/crossings.rst` records.
+supply) are run outside CI by `make crossings`, with the model's level runs
+and the proof at code 129 among them. `doc/crossings.rst` records every
+figure.
+
+## CI time
+
+The run above took 81 minutes (519 CPU minutes) on 8 cores, against the 35 minutes aimed at, and
+within the 120 minutes that CI allows. The whole-circuit runs are the cost:
+the 90 offset searches take 104 s of CPU each, the 15 proof runs 200 to 294 s,
+the model bench 21 minutes a corner and each model fault three more model
+benches. Two things make them slower than the 27 minutes of the release's CI.
+The drawn cells add devices and parasitics: the offset search of the release,
+run on this machine beside the current one, took 46.5 s of CPU against 81 s.
+This machine is also slower than the one that measured the release, where the
+same search took 21 to 34 s in CI.
 
 ## Operating conditions
 
@@ -151,11 +219,23 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice
 with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator 5, Magic, netgen,
 KLayout with its Python module in `$PYTHON_EXE`, the OpenROAD flow scripts
 under `$FLOW_HOME` (`/opt/orfs/flow` by default) with their Yosys and OpenROAD,
-OpenSTA (`sta`), Python 3 with pytest and matplotlib (`.ci/run` installs both),
-and the sign-off command `signoff`. It judges every figure
-against the locked limits in `signoff/skimpass.limits.toml` and
-`signoff/core.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+OpenSTA (`sta`), Python 3 with its `venv` module, and the sign-off command
+`signoff`. `.ci/run` makes a virtual environment in `build/venv`, installs
+pytest and matplotlib into it and puts it first on `PATH`, so that every Python
+step and command bench runs from it. Do the same before you run the targets
+below by hand:
+
+```
+python3 -m venv build/venv
+build/venv/bin/python -m pip install pytest matplotlib
+export PATH=$PWD/build/venv/bin:$PATH
+```
+
+`signoff` judges every figure against the locked limits in
+`signoff/skimpass.limits.toml`, `signoff/core.limits.toml`,
+`signoff/reference.limits.toml` and `signoff/lshv.limits.toml`. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failure is on the pending list.
 
 Run the proof capture at the typical corner. It netlists the cells, compiles
 the controller and prints the stored bits of each code against the ideal ones:
@@ -164,10 +244,12 @@ the controller and prints the stored bits of each code against the ideal ones:
 make
 ```
 
-Draw the core and write `build/layout/core.gds`:
+Draw the four cells and write `build/layout/CELL.gds`, then draw the sheet of
+the drawn cells and the core's picture for the documents:
 
 ```
 make layout
+make sheet
 ```
 
 Take the controller through the stock flow to its routed design in
@@ -177,16 +259,17 @@ Take the controller through the stock flow to its routed design in
 make flow
 ```
 
-Run what CI runs (the netlists, the layout, the flow and the Python tests side
-by side, then the drawn core's DRC, LVS, extraction and decision, and the whole
-sign-off at every corner, with mismatch and the planted faults):
+Run what CI runs: the netlists, the layouts, the flow and the Python tests side
+by side, then the sign-offs of the core, the reference and the level shifter
+side by side (DRC, LVS, extraction and their rows), then the whole sign-off at
+every corner, with mismatch and the planted faults:
 
 ```
 make test
 ```
 
-Run the shortest bench of each block at the four crossings (about 15 minutes on
-two cores, outside CI), and redraw the document plots from the last sign-off
+Run the shortest bench of each block at the four crossings (outside CI, the
+crossings side by side), and redraw the document plots from the last sign-off
 run:
 
 ```
@@ -199,13 +282,13 @@ make plots
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and their symbols |
-| `layout/` | Magic script of the core, its EXTBlock step and its picture |
+| `layout/` | Magic scripts of the four drawn cells, their shared primitives, the EXTBlock and nSD step, and the sheet of the drawn cells |
 | `spice/` | upper levels: `core`, `reference`, `skimpass` |
 | `rtl/` | controller `skimpass_ctrl` in SystemVerilog |
 | `model/` | real-number model of the reference and the comparator around the controller, and its capture testbench |
 | `flow/` | the controller's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks, command benches and the d_cosim wrapper of the controller |
-| `tools/` | measurements that the benches use (aperture, settling, decisions, trip search, noise sum) |
+| `tools/` | measurements that the benches use (aperture, settling, decisions, trip search, noise sum, phase edges, storage coupling) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
