@@ -12,11 +12,11 @@ scale is 0.2 to 1.0 V, so 1 LSB is 3.125 mV.
 
 .. code-block:: text
 
-    vin ──────────────────────────────┐
-                                      v
-    vrefh,vrefl ─> refinv ─> reffilt ─> refbuf ─> scin ─> preamp ─> oos ─> preamp ─> oos ─> strongarm ─> dout
-                    ^ pwm                ^ vbp_h   ^ ph1,ph2,smp             ^ rst2            ^ rst3      ^ latch
-    ibias ─> bias ────────────────────────┘       lshv x5 (3.3 V) <──────── skimpass_ctrl (400 MHz) <─ dout
+    vin ──────────────────────────────────────────┐
+                                                  v
+    vrefh,vrefl ─> pwmdrv ─> refinv ─> reffilt ─> refbuf ─> scin ─> preamp ─> oos ─> preamp ─> oos ─> strongarm ─> dout
+                    ^ pwm                          ^ vbp_h   ^ ph1,ph2,smp             ^ rst2            ^ rst3      ^ latch
+    ibias ─> bias ─────────────────────────────────┘       lshv x5 (3.3 V) <──────── skimpass_ctrl (400 MHz) <─ dout
 
 The input is a cross-coupled pair of 150 fF capacitors with bottom-plate
 sampling. The P side tracks vin and then takes the reference, the N side the
@@ -24,8 +24,10 @@ reverse, so the first preamplifier sees twice the difference and no
 common-mode step at any code. Two resistor-loaded preamplifiers store their own
 output offsets on the coupling capacitors of the next stage, and a StrongARM
 latch with an SR output decides. The reference is the duty cycle of a 400 MHz
-stream whose 256-cycle period is cut into 16 segments, filtered by two rhigh
-and cap_cmim poles near 40 kHz and buffered by a PMOS-input Miller amplifier.
+stream whose 256-cycle period is cut into 16 segments. A two-inverter driver
+with matched rising and falling delays drives the reference inverter, whose
+output is filtered by two rhigh and cap_cmim poles near 40 kHz and buffered by
+a PMOS-input Miller amplifier.
 
 Ports
 -----
@@ -358,10 +360,12 @@ registers on the 400 MHz clock, drew 1.474 mW by the same method.
 Results
 -------
 
-The figures below are from one clean-clone CI run on commit f3e89a8, whose
-``signoff run`` of both configurations ended in ``SIGNOFF PASS``. "Extracted"
-means the comparator core's capacitance-only extraction. The bias, level
-shifters and reference are schematics with estimated wire loads.
+The figures below are from one clean-clone CI run on commit 6e10438, whose
+``signoff run`` of the four configurations (``core``, ``reference``, ``lshv``
+and ``skimpass``) ended in ``SIGNOFF PASS`` for each configuration's rows.
+"Extracted" means the capacitance-only extraction of the drawn cells. Every
+analog cell is drawn, and only the routes between the cells keep estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -378,89 +382,125 @@ shifters and reference are schematics with estimated wire loads.
      - 0
      - 0
      - 0
-     - whole circuit, extracted core
+     - whole circuit, extracted cells
    * - Aperture after the smp edge
      - 3 to 9 ns
      - 6.0 ns
-     - 6.0 ns
      - 6.25 ns
-     - whole circuit, extracted core
+     - 6.25 ns
+     - whole circuit, extracted cells
+   * - Phase and latch edges off the 400 MHz grid
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole circuit, extracted cells
    * - Offset after storage, sigma of 30 seeds
      - 1.2 mV
-     - 0.256 mV
-     - 0.194 mV
-     - 0.379 mV
-     - extracted core
+     - 0.250 mV
+     - 0.181 mV
+     - 0.405 mV
+     - extracted cells
    * - Offset after storage, mean of 30 seeds
      - none
-     - +1.66 mV
-     - +1.35 mV
-     - +2.00 mV
-     - extracted core
+     - +1.71 mV
+     - +1.37 mV
+     - +2.06 mV
+     - extracted cells
    * - Offset without storage, sigma
      - none
-     - 3.05 mV
+     - 3.06 mV
      - 3.03 mV
-     - 3.08 mV
-     - extracted core
+     - 3.10 mV
+     - extracted cells
    * - Input-referred noise (estimate)
      - 0.5 mV rms
-     - 0.297
-     - 0.250
-     - 0.365
-     - extracted core, schematic buffer
-   * - Decision at 1 mV after full scale
+     - 0.291
+     - 0.245
+     - 0.357
+     - extracted cells
+   * - Decision at 1 mV effective overdrive after full scale
      - 2 ns
      - 0.50 ns
-     - 0.72 ns
+     - 0.74 ns
      - 0.38 ns
+     - extracted cells
+   * - Storage-node coupling, worst pair difference
+     - 0.2 fF
+     - 0.039 fF
+     - 0.039 fF
+     - 0.039 fF
      - extracted core
    * - Switch gate while vdd is absent
      - 0.3 V
-     - 0.072 V
-     - 0.086 V
-     - 0.057 V
-     - schematic
+     - 0.136 V
+     - 0.156 V
+     - 0.113 V
+     - extracted level shifter
+   * - Non-overlap of ph1 and ph2 at the switch gates
+     - 1 ns
+     - 1.81 ns
+     - 1.80 ns
+     - 1.76 ns
+     - extracted level shifters
    * - Reference ripple at code 128
      - 0.8 mV p-p
-     - 0.028
-     - 0.015
-     - 0.010
-     - schematic
+     - 0.016
+     - 0.030
+     - 0.038
+     - extracted reference and bias
    * - One-code step to 1/4 LSB
      - 30 us
-     - 12.0 us
-     - 19.2 us
-     - 6.5 us
-     - schematic
+     - 12.1 us
+     - 19.6 us
+     - 6.3 us
+     - extracted reference and bias
    * - Buffer phase margin
      - 60 deg
-     - 70.4
-     - 73.9
-     - 64.8
-     - schematic
+     - 69.1
+     - 72.5
+     - 63.6
+     - extracted reference and bias
+   * - Reference level error at the model's six codes
+     - 0.3 LSB
+     - 0.19
+     - 0.06
+     - 0.24
+     - extracted reference and bias
+   * - pwm driver, rising less falling delay
+     - 10 ps
+     - 1.2 ps
+     - 0.5 ps
+     - 1.9 ps
+     - extracted reference
    * - Power, both rails and the controller
      - 2.0 mW
-     - 1.515 mW
+     - 1.542 mW
      -
      -
-     - analog 0.636 mW with the extracted core, controller 0.879 mW routed
-   * - INL, end-point
+     - analog 0.662 mW with the extracted cells, controller 0.879 mW routed
+   * - INL, end-point, 0.05 LSB a sample
      - 1 LSB
-     - 0.48
-     - 0.79
-     - 0.48
+     - 0.18
+     - 0.28
+     - 0.25
      - model
-   * - Model trip against transistors, code 128
+   * - DNL
+     - none
+     - 0.20
+     - 0.15
+     - 0.20
+     - model
+   * - Model trip against transistors, codes 64 and 192
      - 0.3 LSB
-     - 0.014
-     - 0.055
-     - 0.077
-     - model, extracted core
+     - 0.062
+     - 0.102
+     - 0.072
+     - model, extracted cells
    * - SNDR, -1 dBFS sine (stretch)
      - 46 dB
+     - 48.2
      - 48.5
-     - 48.9
      - 48.0
      - model
    * - Setup and hold slack, 5 % derate
@@ -470,14 +510,15 @@ shifters and reference are schematics with estimated wire loads.
      -
      - routed controller
 
-The noise estimate misses the stretch goal of 0.35 mV at ff_hot (0.365 mV).
+The noise estimate misses the stretch goal of 0.35 mV at ff_hot (0.357 mV).
 The controller's logic bench (every case of a capture, checked code by code
 around the model) and its reset test in Icarus report no failure, and the
 routed controller has no route violation.
 
-The model's parameters from the same run are listed below. The trip is vin
-at code 128 against the code level (600 mV), and the offset is the
-comparator's own, against the mean of vref at its two sampling instants.
+The model's parameters from the same run are listed below. The trips are vin
+at codes 64 and 192, where the code levels are 400 and 800 mV, and the offset
+is the comparator's own, against the mean of vref at its two sampling
+instants, from the search at code 128.
 
 .. list-table::
    :header-rows: 1
@@ -487,46 +528,58 @@ comparator's own, against the mean of vref at its two sampling instants.
      - tt
      - ss_cold
      - ff_hot
-   * - Transistor trip at code 128
-     - 601.512 mV
-     - 601.392 mV
-     - 601.477 mV
-   * - Model trip at code 128
-     - 601.469 mV
-     - 601.219 mV
-     - 601.719 mV
+   * - Transistor trip at code 64
+     - 401.664 mV
+     - 401.538 mV
+     - 401.620 mV
+   * - Model trip at code 64
+     - 401.469 mV
+     - 401.219 mV
+     - 401.844 mV
+   * - Transistor trip at code 192
+     - 801.411 mV
+     - 801.278 mV
+     - 801.389 mV
+   * - Model trip at code 192
+     - 801.344 mV
+     - 801.094 mV
+     - 801.469 mV
    * - TAU1, TAU2
-     - 4.33, 4.00 us
-     - 6.89, 6.39 us
-     - 2.34, 2.15 us
+     - 4.27, 4.12 us
+     - 6.79, 6.56 us
+     - 2.31, 2.22 us
    * - EDGE (pulse-edge error)
-     - 14.5 ps
-     - 63.1 ps
-     - -0.6 ps
+     - -8.4 ps
+     - +17.5 ps
+     - -8.5 ps
+   * - BOW
+     - -0.093 mV
+     - -0.045 mV
+     - -0.112 mV
    * - BUFFER_V
-     - -0.231 mV
-     - -0.115 mV
-     - -0.451 mV
+     - -0.250 mV
+     - -0.137 mV
+     - -0.479 mV
    * - Kick at the latch edge, code 128
-     - 1.75 mV
-     - 1.56 mV
-     - 1.99 mV
+     - 1.72 mV
+     - 1.50 mV
+     - 1.92 mV
    * - OFFSET_V
-     - 0.695 mV
-     - 0.512 mV
-     - 0.807 mV
+     - 0.748 mV
+     - 0.533 mV
+     - 0.858 mV
    * - NOISE_V
-     - 0.297 mV
-     - 0.250 mV
-     - 0.365 mV
+     - 0.291 mV
+     - 0.245 mV
+     - 0.357 mV
    * - DELAY_NS
      - 0.50 ns
-     - 0.72 ns
+     - 0.73 ns
      - 0.38 ns
 
-Note that EDGE at ss_cold puts a static error of 0.40 LSB on every code from
-16 to 240. It comes from the inverter's unequal rising and falling delays with
-the bench's pwm driver, a plain kit buffer, and the INL at ss_cold carries it.
+EDGE was 14.5, 63.1 and -0.6 ps with the plain kit buffer that drove pwm
+before the pwm driver was added. A pulse-edge error of 17.5 ps at ss_cold
+puts 0.11 LSB on every code from 16 to 240.
 
 Curves
 ------
@@ -537,11 +590,11 @@ above.
 .. image:: inl.png
    :alt: End-point INL of the model's slow-ramp captures at each corner
 
-The INL curves show the model's transition levels against the end-point line.
-The saw-tooth comes from the ramp histogram, whose samples fall 0.26 LSB apart.
-At ss_cold the curve sits higher in the middle, where the pulse-edge error and
-the lag of the reference behind the stepping code add up, while T(255) comes
-from the first pass after the long wait and carries neither.
+The INL and DNL curves show the model's transition levels against the
+end-point line and the width of each code. Most of what they show is the
+comparator's noise of 0.1 LSB rms, which puts the method's floor near 0.2 LSB.
+At ss_cold the INL sits higher in the middle, where the pulse-edge error and
+the lag of the reference behind the stepping code add up.
 
 .. image:: sndr_tt.png
    :alt: Spectrum of the model's -1 dBFS sine capture at tt
@@ -559,20 +612,51 @@ the ideal comparison outside 1 LSB of the level.
 .. image:: offset.png
    :alt: Offset after storage over 30 mismatch seeds at each corner
 
-.. image:: core_layout.png
-   :alt: Drawn comparator core
+.. image:: cells_layout.png
+   :alt: Drawn cells: core, reference, bias and level shifter
 
-The comparator core is drawn by ``layout/core.tcl`` in Magic: the
-common-centroid sampling array on the left, then the two preamplifiers with
-their storage capacitors, and the StrongARM latch on the right. Its area is
-8064 um^2.
+Every analog cell is drawn by a Magic script in ``layout/``. The core holds
+the common-centroid sampling array on the left, then the two preamplifiers
+with their storage capacitors, and the StrongARM latch on the right. The
+reference holds the pwm driver and inverter, the rhigh segments of R1 and R2
+and the buffer under its capacitor array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring
+   * - core
+     - 179.6 x 44.9 um
+     - 8,064 um^2
+     - 268.6 fF
+   * - reference
+     - 145.0 x 140.1 um
+     - 20,314 um^2
+     - 494.8 fF
+   * - bias
+     - 120.4 x 40.1 um
+     - 4,828 um^2
+     - 84.1 fF
+   * - lshv (five placed)
+     - 26.0 x 12.5 um
+     - 325 um^2 each
+     - 33.3 fF
+   * - IP, sum of the cells
+     -
+     - 34,831 um^2
+     -
+
+The sum leaves out the routes between the cells.
 
 Open items
 ----------
 
 Every binding row of the specification is met at every corner, and
 ``signoff/pending`` holds no open item. The stretch goal for noise (0.35 mV)
-is missed at ff_hot by 0.015 mV after three recorded attempts on the buffer.
-The pwm driver in the benches is a plain kit buffer, not a retimed driver with
-matched edges, so the pulse-edge error above is that of this driver and the
-inverter together.
+is missed at ff_hot by 0.007 mV, as it was before the cells were drawn, after
+three recorded attempts on the buffer. The IP's area (the sum of the drawn
+cells) is above the plan's target of 0.03 mm^2.

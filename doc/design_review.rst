@@ -320,8 +320,13 @@ whether the part it needs is not built yet ("not built", listed in
        search nor the level fit uses, and its figure is the worse of the two.
        The planted fault ``model_offset_term`` drops the comparator's offset
        term from the model.
-     - ``model`` bench (``trip_error_64_lsb``, ``trip_error_192_lsb``); the
-       fault ``model_offset_term``
+     - ``model`` bench (``trip_error_64_lsb``, ``trip_error_192_lsb``: 0.062,
+       0.102 and 0.072 LSB at tt, ss_cold and ff_hot); the fault
+       ``model_offset_term``, which reads 0.302 LSB at tt and so fails the
+       row there. At ss_cold and ff_hot it reads 0.262 and 0.214 LSB, because
+       the offset that it drops (0.53 to 0.86 mV) is smaller than the row's
+       0.94 mV, so the row can catch it only where the model's own error adds
+       to it.
      - run
    * - E2
      - The decision bench set its 1 mV points from vref held at tick 13 of
@@ -372,8 +377,9 @@ whether the part it needs is not built yet ("not built", listed in
        rising and falling delays match within 3 ps on the schematic, and an
        inverter NMOS as wide as its PMOS. The whole pwm path leaves each pulse
        within 15 ps of its ideal width at every corner.
-     - project row ``pwm_delay_match`` (at most 10 ps) in
-       ``signoff/reference.toml``; ``edge_ps`` of the ``model`` bench
+     - project row ``pwm_delay_match`` (at most 10 ps, 1.2, 0.5 and 1.9 ps on
+       the extraction) in ``signoff/reference.toml``; ``edge_ps`` of the
+       ``model`` bench (-8.4, +17.5 and -8.5 ps at tt, ss_cold and ff_hot)
      - run
    * - E6
      - The INL ramp sampled every 0.26 LSB, and an ideal quantiser with the

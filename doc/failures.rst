@@ -331,4 +331,12 @@ noise bench of that time.
        filter node started from the inverter's level.
      - The command benches name the node as the netlist that they simulate
        names it.
+   * - planted long R1
+     - With R1 of the drawn reference ten times too long, the model bench
+       stopped at ss_cold: the operating point of the code-128 trip run failed
+       with a time step too small, also with reltol=1e-4, so the fault's run
+       gave no figure and signoff did not count it as caught.
+     - A run that stalls twice is run a third time with a 1 TOhm shunt from
+       every node (``rshunt``), which moves the 2 MOhm filter output by
+       2 ppm. The operating point then converges.
 

@@ -89,7 +89,7 @@ term fails `model_trip`, and the memory's clock gate without its clear fails
 `logic_bench`. The model fault is caught at tt alone, where the trip
 error reads 0.302 LSB; at ss_cold and ff_hot it reads 0.262 and 0.214 LSB,
 because the comparator offset that it drops (0.53 to 0.86 mV) is smaller than
-the rows 0.94 mV.
+the row's 0.94 mV.
 
 The sign-off tables label the plain decks of `signoff/skimpass.toml`
 (startup, ripple, step, stability) "on the schematic", because signoff takes
