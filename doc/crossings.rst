@@ -60,23 +60,25 @@ Run every bench at every crossing with:
 
    make crossings
 
-The target builds the netlists, the controller and the core's layout, then
-runs ``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` for each
-pair, one run at a time, with the core's decision bench last. Each log is kept
-in ``build/crossings/BENCH-CROSSING.log`` and each run folder in
+The target builds the netlists, the controller and the four drawn cells, then
+runs the four crossings side by side. Each crossing runs ``signoff sim
+crossings/crossings.toml BENCH --corner CROSSING`` for each bench in turn,
+with the core's decision bench and the proof last. Each log is kept in
+``build/crossings/BENCH-CROSSING.log`` and each run folder in
 ``build/crossings/BENCH/CROSSING``. The target prints every row's verdict as it
 goes and exits with an error if a bench fails or a row is missed.
 
 The configuration ``crossings/crossings.toml`` lies outside ``signoff/``, so CI
 never runs it. It includes the locked limits, so every row of the specification
-judges each crossing, and it adds the project's switch overdrive row. As in
-sign-off, the core is simulated from the extraction of its layout and every
-other cell from its schematic. The ripple bench lists ``pp_mv`` as printed in
+judges each crossing, and it adds the project's rows for the switch overdrive,
+the pwm driver's delays and the reference level. As in sign-off, every cell is
+simulated from the extraction of its layout. The ripple bench lists ``pp_mv`` as printed in
 mV, because at a fast crossing the ripple is a few microvolts and would
 otherwise be taken for a figure without its unit's prefix.
 
-The decision bench runs its three codes side by side, so it needs three cores
-for about a minute. Every other bench is one ngspice run at a time.
+The decision bench and the proof run three ngspice runs side by side, the
+level runs four and the reference level three. Every other bench is one
+ngspice run at a time.
 
 Benches and rows
 ----------------
@@ -124,6 +126,26 @@ Benches and rows
      - ``decision``
      - ``decision_errors``
      - wrong or unresolved decisions
+     - 0
+   * - pwm driver
+     - ``pwmdrv``
+     - ``pwm_delay_match``
+     - rising less falling delay of the driver
+     - at most 10 ps
+   * - reference
+     - ``reflevel``
+     - ``level_error``
+     - level error at codes 0, 8, 16, 128, 240 and 255
+     - at most 0.3 LSB
+   * - reference in the whole circuit
+     - ``levels``
+     - none
+     - the model's level terms EDGE, BOW, SHIFT and the buffer's offset
+     - printed
+   * - whole circuit
+     - ``proof``
+     - ``function``
+     - aperture ramps and the pass at code 129, wrong stored bits
      - 0
 
 Results
