@@ -152,9 +152,8 @@ Results
 -------
 
 Every row is met at every crossing, and no block needed a change. The figures
-below are from one run of ``make crossings``. Startup, stability, step and
-ripple come from schematics. Overdrive and decision come from the extracted
-core with the schematic bias and reference cells.
+below are from one run of ``make crossings`` on the drawn cells (commit
+2a1383d), where every cell is simulated from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -166,45 +165,80 @@ core with the schematic bias and reference cells.
      - ``ss_hot_low``
      - ``ff_cold_high``
    * - Switch gate while vdd is absent
-     - 0.096 V
-     - 0.051 V
-     - 0.070 V
-     - 0.074 V
+     - 0.174 V
+     - 0.100 V
+     - 0.139 V
+     - 0.138 V
    * - Buffer phase margin
-     - 65.8 deg
-     - 72.2 deg
-     - 72.3 deg
-     - 66.4 deg
+     - 64.5 deg
+     - 70.9 deg
+     - 70.8 deg
+     - 65.3 deg
    * - Buffer crossover (0.2 V output)
-     - 15.2 MHz
-     - 10.7 MHz
-     - 9.7 MHz
-     - 18.1 MHz
+     - 14.8 MHz
+     - 10.5 MHz
+     - 9.5 MHz
+     - 17.7 MHz
    * - Buffer open-loop gain, least of 0.2, 0.6 and 1.0 V
      - 89.6 dB
-     - 80.5 dB
+     - 80.4 dB
      - 81.8 dB
      - 86.7 dB
    * - One-code step settled
-     - 9.42 us
-     - 13.14 us
-     - 13.14 us
-     - 9.47 us
+     - 9.45 us
+     - 13.15 us
+     - 13.12 us
+     - 9.50 us
    * - Ripple at code 128
-     - 0.039 mV
-     - 0.005 mV
-     - 0.024 mV
-     - 0.058 mV
+     - 0.042 mV
+     - 0.025 mV
+     - 0.033 mV
+     - 0.067 mV
+   * - pwm driver, rising less falling delay
+     - 0.02 ps
+     - 2.72 ps
+     - 1.30 ps
+     - 0.23 ps
+   * - Extra high time of each inverter pulse
+     - -8.1 ps
+     - -5.4 ps
+     - -4.3 ps
+     - +8.6 ps
+   * - Reference level error, worst of six codes
+     - 0.074 LSB
+     - 0.105 LSB
+     - 0.093 LSB
+     - 0.178 LSB
    * - Least switch overdrive
      - 1.08 V
      - 1.30 V
      - 1.15 V
      - 1.82 V
+   * - Level runs: EDGE
+     - +6.4 ps
+     - +8.6 ps
+     - +11.0 ps
+     - -11.8 ps
+   * - Level runs: BOW
+     - -0.101 mV
+     - -0.031 mV
+     - -0.134 mV
+     - -0.090 mV
+   * - Level runs: SHIFT
+     - -0.000 mV
+     - +0.003 mV
+     - +0.002 mV
+     - -0.001 mV
+   * - Level runs: BUFFER_V
+     - -0.229 mV
+     - -0.443 mV
+     - -0.445 mV
+     - -0.193 mV
    * - Decision delay at 1 mV
-     - 0.80 ns
-     - 0.48 ns
      - 0.79 ns
-     - 0.43 ns
+     - 0.46 ns
+     - 0.74 ns
+     - 0.42 ns
    * - Wrong or unresolved decisions
      - 0
      - 0
@@ -214,35 +248,53 @@ core with the schematic bias and reference cells.
      - 1.66, 1.47, 1.22 mV
      - 1.34, 1.22, 1.03 mV
      - 1.15, 1.03, 0.84 mV
-     - 2.41, 2.22, 1.97 mV
+     - 2.47, 2.35, 2.10 mV
+   * - Proof at code 129, wrong stored bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Proof aperture after the smp edge
+     - 6.25 ns
+     - 6.25 ns
+     - 6.25 ns
+     - 6.0 ns
+   * - Proof trip offset from the ramps
+     - 2.1 mV
+     - 0.7 mV
+     - 0.7 mV
+     - 2.8 mV
+   * - Proof phase edges off the grid (time reversals)
+     - 0 (22)
+     - 0 (1)
+     - 0 (300)
+     - 0 (18)
 
 The lowest phase margins are at the cold crossings with fast capacitors, where
 the smaller Miller capacitor raises the crossover. The step settles fastest
 with fast resistors and capacitors, because the filter's poles move up. The
-ripple grows at the cold crossings with fast passives for the same reason.
+ripple and the kick at the latch edge grow at the cold crossings with fast
+passives for the same reason. The pulse-edge error EDGE stays within 12 ps
+at every crossing, and the reference level within 0.18 LSB of its code.
 
 Run times
 ---------
 
-The whole run took 1109 s of CPU and 850 s elapsed on a shared machine, one run
-at a time and held to two cores. The times below are the elapsed time of each
-run, taken from its log, and the decision bench's own CPU count.
+The four crossings ran side by side in 56 minutes, at the lowest priority
+beside a CI run that took most of the machine. The CPU times below are those
+that the benches print themselves, so they carry the load of that CI run.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - Bench
-     - Time per crossing
-   * - ``startup``
-     - 28 to 32 s
-   * - ``stability``
-     - 1 to 2 s
-   * - ``step``
-     - 76 to 91 s
-   * - ``ripple``
-     - 10 to 11 s
-   * - ``overdrive``
-     - 4 to 5 s
+     - CPU time per crossing
+   * - ``proof``
+     - 254 to 339 s for each ramp run, 168 to 233 s for the pass at code 129
    * - ``decision``
-     - 107 to 197 s of CPU (62 to 108 s elapsed)
+     - 472 to 604 s, three codes side by side
+   * - ``levels``
+     - 519 to 679 s, six runs, four side by side
+   * - every deck
+     - one ngspice run each
