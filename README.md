@@ -36,15 +36,19 @@ cell), the bias cell and the level shifter, which is placed five times.
 
 Every figure below is from one clean-clone run of `.ci/run` with an empty HOME
 on commit 6e10438, which runs `signoff run` on `signoff/core.toml`,
-`signoff/reference.toml`, `signoff/lshv.toml` and `signoff/skimpass.toml`.
-All four end in `SIGNOFF PASS`, and `signoff/pending` holds no open item. Each
-cell is simulated from the capacitance-only extraction of its drawn layout in
-every row that uses it, and only the routes between the cells keep estimated
-wire loads (`spice/skimpass.spice`). The model rows come from the real-number
-model with its parameters from transistor runs at the same corner, and the
-controller rows from its RTL or its routed netlist. The corners are tt (1.2 V,
-3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, resistors and capacitors wcs) and
-ff_hot (1.32 V, 3.6 V, 125 C, bcs).
+`signoff/reference.toml`, `signoff/lshv.toml` and `signoff/skimpass.toml`. A
+second clean-clone run on commit 2a1383d, with `PATH` limited to the system
+directories and the Python steps in `build/venv`, gave the same figures. In
+both, `core`, `reference` and `lshv` ended in `SIGNOFF PASS`, and every row of
+`skimpass` was met, but its faults check failed on the planted long R1 (see
+below), so `skimpass` ended in `SIGNOFF FAIL` there. `signoff/pending` holds no
+open item. Each cell is simulated from the capacitance-only extraction of its
+drawn layout in every row that uses it, and only the routes between the cells
+keep estimated wire loads (`spice/skimpass.spice`). The model rows come from
+the real-number model with its parameters from transistor runs at the same
+corner, and the controller rows from its RTL or its routed netlist. The
+corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, resistors
+and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -81,15 +85,19 @@ ff_hot (1.32 V, 3.6 V, 125 C, bcs).
 | Controller start case (project row `ctrl_start_case`) | 0 failures | 0 | | | RTL in Icarus |
 | DRC errors, LVS (`core`, `reference`, `lshv`) | 0, match | 0, match | | | drawn cells |
 
-The planted faults are all caught: the refbuf Miller capacitor drawn 2 um
-wide (schematic and layout) fails `stability`, the preamplifier dummy on the
-tail track fails the core's LVS, R1 of the filter drawn ten times too long
-(schematic and layout) fails `inl`, the comparator model without its offset
+The planted faults are caught as follows. The refbuf Miller capacitor drawn
+2 um wide (schematic and layout) fails `stability`, the preamplifier dummy on
+the tail track fails the core's LVS, the comparator model without its offset
 term fails `model_trip`, and the memory's clock gate without its clear fails
-`logic_bench`. The model fault is caught at tt alone, where the trip
-error reads 0.302 LSB; at ss_cold and ff_hot it reads 0.262 and 0.214 LSB,
-because the comparator offset that it drops (0.53 to 0.86 mV) is smaller than
-the row's 0.94 mV.
+`logic_bench`. The model fault is caught at tt alone, where the trip error
+reads 0.302 LSB. At ss_cold and ff_hot it reads 0.262 and 0.214 LSB, because
+the comparator offset that it drops (0.53 to 0.86 mV) is smaller than the
+row's 0.94 mV. R1 of the filter drawn ten times too long (schematic and
+layout) reads an INL of 1.03 LSB at tt and 0.38 LSB at ff_hot, but in the
+6e10438 run its model bench stopped at ss_cold on a time step too small, and
+in the 2a1383d run, with the retries that fix that, it ran past the bench's
+15-minute limit, so signoff did not count it either time. The limit is now
+30 minutes. FAULTSONLY
 
 The sign-off tables label the plain decks of `signoff/skimpass.toml`
 (startup, ripple, step, stability) "on the schematic", because signoff takes
@@ -190,10 +198,12 @@ figure.
 
 ## CI time
 
-The run above took 81 minutes (519 CPU minutes) on 8 cores, against the 35 minutes aimed at, and
-within the 120 minutes that CI allows. The whole-circuit runs are the cost:
-the 90 offset searches take 104 s of CPU each, the 15 proof runs 200 to 294 s,
-the model bench 21 minutes a corner and each model fault three more model
+The 6e10438 run took 81 minutes (519 CPU minutes) on 8 cores, and the 2a1383d
+run 99 minutes (539 CPU minutes), with the crossings running beside it at the
+lowest priority. Both are far above the 35 minutes aimed at, and within the
+120 minutes that CI allows. The whole-circuit runs are the cost: the 90 offset
+searches take 104 s of CPU each, the 15 proof runs 200 to 294 s, the model
+bench about 20 CPU minutes a corner, and each model fault three more model
 benches. Two things make them slower than the 27 minutes of the release's CI.
 The drawn cells add devices and parasitics: the offset search of the release,
 run on this machine beside the current one, took 46.5 s of CPU against 81 s.
