@@ -360,9 +360,10 @@ registers on the 400 MHz clock, drew 1.474 mW by the same method.
 Results
 -------
 
-The figures below are from one clean-clone CI run on commit 6e10438, whose
-``signoff run`` of the four configurations (``core``, ``reference``, ``lshv``
-and ``skimpass``) ended in ``SIGNOFF PASS`` for each configuration's rows.
+The figures below are from one clean-clone CI run on commit 6e10438, in which
+every row of the four configurations (``core``, ``reference``, ``lshv`` and
+``skimpass``) was met. A second clean-clone run on commit 2a1383d gave the same
+figures.
 "Extracted" means the capacitance-only extraction of the drawn cells. Every
 analog cell is drawn, and only the routes between the cells keep estimated
 wire loads.
