@@ -97,7 +97,9 @@ layout) reads an INL of 1.03 LSB at tt and 0.38 LSB at ff_hot, but in the
 6e10438 run its model bench stopped at ss_cold on a time step too small, and
 in the 2a1383d run, with the retries that fix that, it ran past the bench's
 15-minute limit, so signoff did not count it either time. The limit is now
-30 minutes. FAULTSONLY
+30 minutes. With it, a run of the faults check alone on this configuration took
+the fault's model bench through every corner, and its INL read 1.03, 1.83 and
+0.38 LSB at tt, ss_cold and ff_hot, so it fails `inl`.
 
 The sign-off tables label the plain decks of `signoff/skimpass.toml`
 (startup, ripple, step, stability) "on the schematic", because signoff takes
