@@ -78,25 +78,29 @@ proof: build
 pytest:
 	python3 -m pytest -q tests
 
-# Everything that CI runs: the flow takes two cores beside the other builds and the tests, then the
-# drawn cells' sign-offs run side by side, each on its own cores, and the whole circuit's last
-SIGNOFF_CELLS := core reference lshv
+# Everything that CI runs: the builds and the tests, then every sign-off side by side. The drawn
+# cells' sign-offs start at once, beside the flow, and the whole circuit's as soon as the flow is done.
+SIGNOFF_CONFIGS := core reference lshv skimpass
 SIGNOFF_CORES_core := 3
 SIGNOFF_CORES_reference := 3
 SIGNOFF_CORES_lshv := 2
-.PHONY: $(SIGNOFF_CELLS:%=signoff-%)
+SIGNOFF_CORES_skimpass := 8
+.PHONY: $(SIGNOFF_CONFIGS:%=signoff-%)
 
 test:
-	$(MAKE) -j3 build layout flow pytest
-	$(MAKE) -j3 $(SIGNOFF_CELLS:%=signoff-%)
-	signoff run signoff/skimpass.toml
+	$(MAKE) -j4 build layout pytest
+	$(MAKE) -k -j5 $(SIGNOFF_CONFIGS:%=signoff-%)
 
-# Sign off one drawn cell, its log printed whole when it ends
-$(SIGNOFF_CELLS:%=signoff-%): signoff-%:
+signoff-skimpass: $(FLOW_RESULT)
+
+# Sign off one configuration, its log printed whole when it ends
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
 	@mkdir -p build/logs
 	@echo "signoff run -j $(SIGNOFF_CORES_$*) signoff/$*.toml"
-	@signoff run -j $(SIGNOFF_CORES_$*) signoff/$*.toml > build/logs/signoff-$*.log 2>&1; \
-		status=$$?; cat build/logs/signoff-$*.log; exit $$status
+	@start=$$(date +%s); \
+		signoff run -j $(SIGNOFF_CORES_$*) signoff/$*.toml > build/logs/signoff-$*.log 2>&1; \
+		status=$$?; cat build/logs/signoff-$*.log; \
+		echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Draw the sheet of the drawn cells and the core alone for the documents
 sheet: layout

@@ -21,11 +21,15 @@ PHASES = {
 START_NS = 5.0
 QUIET_TICK = 13
 
-# trip search: one lead point, then seven decisions from 2 mV steps down to a 0.0625 mV bracket,
-# centred 1 mV above vref
+# trip search: one lead point, then six decisions from 1 mV steps down to a 0.0625 mV bracket. It
+# starts 1.6 mV above vref, near the trips found at every corner and code, and reaches 1.94 mV
+# either side, more than four offset sigmas at every corner.
 LEAD_POINTS = 1
-SEARCH_STEPS = tripsearch.halving_steps(0.002, 7)
-SEARCH_GUESS = 0.001
+SEARCH_STEPS = tripsearch.halving_steps(0.001, 6)
+SEARCH_GUESS = 0.0016
+# The offset searches stop one decision earlier, at a 0.125 mV bracket: its quantisation adds
+# 0.036 mV rms, which raises a 0.25 mV sigma by 1 %.
+OFFSET_STEPS = tripsearch.halving_steps(0.001, 5)
 # the search reads dout 3 ns after the latch edge and moves vin within the next 0.2 ns,
 # while ph1 and ph2 are both open
 CAPTURE_NS = 0.5
@@ -104,15 +108,28 @@ set num_threads=1
 """
 
 
-def transient_deck(title, settings, vin_lines, code, stop_ns, analysis, extra=""):
-    """Return a deck with the phases running point after point and pwm at a steady code."""
+def transient_deck(title, settings, vin_lines, code, stop_ns, analysis, extra="", stream=True):
+    """Return a deck with the phases running point after point and pwm at a steady code.
+
+    Without the stream, pwm is held low and the upper bench rail sits at the
+    code level, so the real inverter, filter and buffer carry the level with
+    no ripple and no pwm edges.
+    """
     vdd = float(settings["SIGNOFF_VDD"])
     level = proofcheck.code_level(code)
-    reference = f"""* bench rails and the code's duty-cycle stream through a kit buffer
+    if stream:
+        reference = f"""* bench rails and the code's duty-cycle stream through a kit buffer
 vvrefh vrefh 0 1.0
 vvrefl vrefl 0 0.2
 {dutycycle.pwm_source("vpwm_src", "pwm_r", code, stop_ns + whole.POINT_NS, vdd)}
-xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
+"""
+    else:
+        reference = f"""* pwm held low, upper bench rail at the code level
+vvrefh vrefh 0 {level:.6f}
+vvrefl vrefl 0 0.2
+vpwm_src pwm_r 0 dc 0
+"""
+    reference += f"""xdrv_pwm pwm pwm_r vdd_dig 0 sg13g2_buf_2
 
 * filter preset at the code level ({level:.6f} V)
 {whole.preset_lines(level, settings)}"""
@@ -283,6 +300,7 @@ class Search:
         self.vref_latch = [decide.value_at(times, vref, latch_edge_ns(point) * 1e-9)
                            for point in range(points)]
         self.cpu = 0.0
+        self.steps = SEARCH_STEPS
 
     def difference(self, point):
         return self.vin[point] - self.vref[point]
@@ -320,7 +338,7 @@ class Search:
                                             f"but the search registered {bit}")
         differences = [self.difference(point) for point in points]
         try:
-            tripsearch.check_path([value - SEARCH_GUESS for value in differences], bits, SEARCH_STEPS,
+            tripsearch.check_path([value - SEARCH_GUESS for value in differences], bits, self.steps,
                                   PATH_TOLERANCE)
             return tripsearch.trip(differences, bits, BRACKET_TOLERANCE)
         except ValueError as error:
@@ -336,10 +354,10 @@ def level_bit(value, vdd):
     return None
 
 
-def search_run(settings, folder, code, after=(), step_ns=0.5):
+def search_run(settings, folder, code, after=(), step_ns=0.5, stream=True, steps=SEARCH_STEPS):
     """Run a trip search at a code, followed by the after pattern, and return its Search."""
     vdd = float(settings["SIGNOFF_VDD"])
-    captures = len(SEARCH_STEPS)
+    captures = len(steps)
     points = LEAD_POINTS + captures + len(after)
     stop = point_ns(points) + 1.0
     saves = "v(latch) v(dout) v(vref) v(vin_src)"
@@ -347,8 +365,8 @@ def search_run(settings, folder, code, after=(), step_ns=0.5):
     analysis = (f"save {saves} {registers}\ntran {step_ns:g}n {stop:.2f}n\n"
                 f"wrdata waves.txt {saves}\nwrdata registers.txt {registers}")
     text = transient_deck(f"* skimpass core trip search at code {code}", settings,
-                          search_lines(SEARCH_STEPS, captures, points, vdd, after),
-                          code, stop, analysis)
+                          search_lines(steps, captures, points, vdd, after),
+                          code, stop, analysis, stream=stream)
     _, cpu = whole.run_one(folder, text, None, 1200, expect=("waves.txt", "registers.txt"))
     try:
         rows = decide.read_table(Path(folder) / "waves.txt", 4)
@@ -360,6 +378,7 @@ def search_run(settings, folder, code, after=(), step_ns=0.5):
     except ValueError as error:
         raise whole.SimulationError(f"{folder}: {error}")
     found.cpu = cpu
+    found.steps = steps
     return found
 
 
@@ -374,7 +393,7 @@ def describe(search, decisions):
 
 def report(search, label):
     """Print a search's decisions and its late points, and return its trip (V)."""
-    decisions = len(SEARCH_STEPS)
+    decisions = len(search.steps)
     trip = search.trip(decisions)
     print(f"{label} vin - vref (mV) at tick {QUIET_TICK} and decision {describe(search, decisions)} "
           f"({search.cpu:.1f} s of CPU)", flush=True)

@@ -1,4 +1,4 @@
-"""Reference level terms of the model at the six codes, through the whole circuit."""
+"""Reference level terms of the model at the six codes."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor

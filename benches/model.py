@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import corebench, decision, noise, whole  # noqa: E402
+from benches import corebench, decision, noise, reflevel, whole  # noqa: E402
 from tools import decide, modelparams, noisesum, polefit, reffit, spicenet  # noqa: E402
 
 # the captures are checked at the start of main, so the bench fails before any run
@@ -26,17 +26,22 @@ CODES = (0, 8, 16, 128, 240, 255)
 # model with the transistors at codes that neither that search nor the level fit uses.
 TRIP_CODE = 128
 COMPARE_CODES = (64, 192)
+# the delay comes from the rising small step after a full-scale low, the first half of the
+# decision bench's pattern at that code
+TRIP_PATTERN = decision.PATTERNS[TRIP_CODE][:4]
 LSB = reffit.SWING / 256
-WORKERS = 4
+WORKERS = 6
 SMP_TICK = corebench.PHASES["smp"][1]
 LATCH_TICK = corebench.PHASES["latch"][0]
 
-# level runs
+# Level runs: the static error comes from the reference and bias alone over one period, and the
+# buffer and kick terms from a few points of the whole circuit, which cost four times as much a
+# nanosecond, with pwm held low and the upper rail at the level. A 0.2 ns step moved no term by
+# more than 0.01 mV at tt.
 LEVEL_LEAD_POINTS = 1
-LEVEL_STEP_NS = 0.2
-# The period window starts half a cycle after a point, so that its ends fall between pwm edges.
-LEVEL_START_NS = corebench.point_ns(LEVEL_LEAD_POINTS) + 0.5 * reffit.CYCLE_NS
-LEVEL_STOP_NS = LEVEL_START_NS + reffit.PERIOD_NS + 1.0
+LEVEL_POINTS = 4
+LEVEL_STEP_NS = 0.5
+LEVEL_STOP_NS = corebench.point_ns(LEVEL_LEAD_POINTS + LEVEL_POINTS) + 1.0
 
 # filter step
 STEP_AT_NS = 200.0
@@ -51,12 +56,8 @@ FIT_LIMIT = 1e-3
 
 def level_points():
     """Return the points whose quiet tick, smp and latch edges all lie in the level run."""
-    points = []
-    point = LEVEL_LEAD_POINTS
-    while corebench.latch_edge_ns(point) < LEVEL_STOP_NS - 1.0:
-        points.append(point)
-        point += 1
-    return points
+    return [point for point in range(LEVEL_LEAD_POINTS, LEVEL_LEAD_POINTS + LEVEL_POINTS)
+            if corebench.latch_edge_ns(point) < LEVEL_STOP_NS - 1.0]
 
 
 def edge_moments(points):
@@ -68,8 +69,7 @@ def edge_moments(points):
 
 def trip_run(settings, folder):
     """Return the transistor trip (absolute vin), the comparator offset, the delay and the CPU time."""
-    search = corebench.search_run(settings, folder, TRIP_CODE, decision.PATTERNS[TRIP_CODE],
-                                  step_ns=decision.STEP_NS)
+    search = corebench.search_run(settings, folder, TRIP_CODE, TRIP_PATTERN, step_ns=decision.STEP_NS)
     trip = corebench.report(search, f"model: code {TRIP_CODE}")
     points = list(range(corebench.LEAD_POINTS, corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)))
 
@@ -88,7 +88,7 @@ def trip_run(settings, folder):
     absolute = reffit.mean(quiet) + trip
 
     # judge the 1 mV points after full-scale decisions
-    errors, delay = decision.judge(search, TRIP_CODE, decision.PATTERNS[TRIP_CODE],
+    errors, delay = decision.judge(search, TRIP_CODE, TRIP_PATTERN,
                                    search.effective_trip(len(corebench.SEARCH_STEPS)))
     if errors or delay is None:
         raise whole.SimulationError(f"{folder}: {errors} wrong or unresolved decisions, so no delay")
@@ -111,23 +111,25 @@ def compare_run(settings, folder, code):
 
 def level_deck(settings, code):
     level = reffit.code_level(code)
-    saves = "v(xdut.xref.square) v(xdut.xref.filtered) v(vref)"
+    saves = "v(xdut.xref.filtered) v(vref)"
     analysis = (f"save {saves}\ntran {LEVEL_STEP_NS:g}n {LEVEL_STOP_NS:.2f}n\n"
                 f"wrdata levels.txt {saves}")
     return corebench.transient_deck(f"* skimpass reference level at code {code}", settings,
-                                    f"vsig vin_src 0 dc {level:.6f}", code, LEVEL_STOP_NS, analysis)
+                                    f"vsig vin_src 0 dc {level:.6f}", code, LEVEL_STOP_NS, analysis,
+                                    stream=False)
 
 
 def level_run(settings, folder, code):
-    """Return the LevelTerms of one code and the run's CPU time."""
-    _, cpu = whole.run_one(folder, level_deck(settings, code), None, 1200, expect=("levels.txt",))
+    """Return the LevelTerms of one code and the runs' CPU time."""
+    static, _, static_cpu = reflevel.level_run(settings, Path(folder) / "static", code)
+    _, cpu = whole.run_one(Path(folder) / "edges", level_deck(settings, code), None, 1200,
+                           expect=("levels.txt",))
+    cpu += static_cpu
     quiet, smp, latch = edge_moments(level_points())
-    window = (LEVEL_START_NS * 1e-9, (LEVEL_START_NS + reffit.PERIOD_NS) * 1e-9)
     try:
-        rows = decide.read_table(Path(folder) / "levels.txt", 3)
+        rows = decide.read_table(Path(folder) / "edges" / "levels.txt", 2)
         columns = list(zip(*rows))
-        terms = reffit.level_terms(code, columns[0], columns[1], columns[2], columns[3],
-                                   window, quiet, smp, latch)
+        terms = reffit.edge_terms(code, static, columns[0], columns[1], columns[2], quiet, smp, latch)
     except ValueError as error:
         raise whole.SimulationError(f"{folder}: {error}")
     print(f"model: code {code} static {terms.static * 1e3:+.4f} mV, buffer {terms.buffer * 1e3:+.4f} mV, "

@@ -50,9 +50,12 @@ def main():
     run_dir = Path(settings["SIGNOFF_DIR"])
     print(f"offset: trip search at code {CODE}, {settings['SIGNOFF_CORNER']} seed "
           f"'{settings['SIGNOFF_SEED']}', core from its {corebench.core_source(settings)}", flush=True)
-    search = corebench.search_run(settings, run_dir / "trip", CODE)
+    # The trip is read against vref at the quiet tick, so the level needs no duty-cycle stream, whose
+    # edges cost about a sixth of its CPU time.
+    search = corebench.search_run(settings, run_dir / "trip", CODE, stream=False,
+                                  steps=corebench.OFFSET_STEPS)
     trip = corebench.report(search, "offset:")
-    decisions = len(corebench.SEARCH_STEPS)
+    decisions = len(search.steps)
     # vref is read at the quiet tick of each point, so the buffer's own offset stays out of the trip
     first, last = corebench.LEAD_POINTS, corebench.LEAD_POINTS + decisions - 1
     print(f"offset: vref {search.vref[first] * 1e3:.3f} mV at the first decision (code level "

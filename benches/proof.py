@@ -17,8 +17,10 @@ AMPLITUDE = 0.4 * 10 ** (-1 / 20)
 FREQUENCY = 1.0 / (SINE_POINTS * whole.POINT_NS * 1e-9)
 SLOPE_V_PER_NS = 2 * math.pi * FREQUENCY * AMPLITUDE * 1e-9
 RAMP_CODE = 128
-RAMP_POINTS = 24
-FIRST_SHIFT_NS = -0.75
+# The ramps cross the level from 2.25 to 9.75 ns after each smp edge, so each turn is found
+# wherever the aperture lies in its 3 to 9 ns window with up to 2 mV of trip offset.
+RAMP_POINTS = 16
+FIRST_SHIFT_NS = 2.25
 SHIFT_STEP_NS = 0.5
 NOMINAL_APERTURE_NS = 6.25
 WINDOW_NS = (3.0, 9.0)

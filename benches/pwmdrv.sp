@@ -21,7 +21,7 @@ xref pwm vrefh vrefl vbp vref vdd vddh 0 reference
 .control
 set num_threads=1
 save vdd pwm xref.drive xref.square
-tran 2p 40n
+tran 2p 32n
 
 * third pulse, after the start-up edges
 meas tran tin_r when v(pwm)={vdd/2} rise=3

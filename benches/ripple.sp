@@ -44,12 +44,12 @@ alterparam preset = $level
 reset
 destroy all
 
-* run again from that level and measure after 1 us
+* run again from that level and measure two periods after 1 us
 save vref
-tran 0.5n 3.04u
-meas tran vmax max v(vref) from=1.04u to=3.04u
-meas tran vmin min v(vref) from=1.04u to=3.04u
-meas tran vmean avg v(vref) from=1.04u to=3.04u
+tran 0.5n 2.32u
+meas tran vmax max v(vref) from=1.04u to=2.32u
+meas tran vmin min v(vref) from=1.04u to=2.32u
+meas tran vmean avg v(vref) from=1.04u to=2.32u
 let pp = (vmax - vmin)*1e3
 echo "pp_mv = $&pp"
 echo "mean_v = $&vmean"

@@ -186,30 +186,60 @@ def check_edges(folder, columns, first, vdd):
     return count, len(missed), reversals
 
 
+# joints between the rhigh segments of the reference filter: R1's three, then R2's fifteen
+FILTER_JOINTS = [f"r1{letter}" for letter in "abc"] + [f"r2{letter}" for letter in "abcdefghijklmno"]
+
+
 def filter_node(settings):
     """Return the node between R1 and R2 inside the reference as the netlist names it.
 
     The assembled schematic keeps the filter as instance xfilt (xfilt.mid), and
-    the flat extraction names the net after it (xfilt_mid). An .ic on a node
-    that does not exist is dropped with no more than a warning, which would
-    leave the filter unpreset.
+    the flat extraction names the net after it (xfilt_mid). An .ic or .nodeset
+    on a node that does not exist is dropped with no more than a warning, so
+    every joint of FILTER_JOINTS must also be in the netlist. The extraction
+    takes their names from labels in the reference layout.
     """
     netlist = Path(settings["SIGNOFF_NETLIST"])
     cells = spicenet.subcircuits(netlist.read_text())
     if "reference" not in cells:
         raise SimulationError(f"{netlist} defines no subcircuit reference")
     names = {found[0] for found in map(spicenet.instance, cells["reference"].lines) if found}
-    return "xfilt.mid" if "xfilt" in names else "xfilt_mid"
+    if "xfilt" in names:
+        if "reffilt" not in cells:
+            raise SimulationError(f"{netlist} defines no subcircuit reffilt")
+        inside, lines, joints = "xfilt.", cells["reffilt"].lines, FILTER_JOINTS
+    else:
+        inside, lines, joints = "xfilt_", cells["reference"].lines, [f"xfilt_{joint}" for joint in FILTER_JOINTS]
+
+    # check that every joint can be preset
+    nets = {word for line in lines for word in line.lower().split()[1:] if "=" not in word}
+    missing = [joint for joint in joints if joint not in nets]
+    if missing:
+        raise SimulationError(f"the reference in {netlist} has no net {', '.join(missing)}, so the filter "
+                              "cannot be preset (run make layout)")
+    return f"{inside}mid"
 
 
 def preset_lines(level, settings, prefix="xdut.xref"):
-    nodes = [f"{prefix}.{filter_node(settings)}", f"{prefix}.filtered"]
-    return "\n".join(f".ic v({node})={level:.6f}" for node in nodes)
+    """Return the filter preset at a level.
+
+    The node between R1 and R2 and filtered get an .ic. The filter input
+    (square) and the joints between rhigh segments get a .nodeset at the
+    level, because without one the operating point meets singular matrices
+    and rhigh vmax warnings there and, with a long R1, stalls at ss_cold. A
+    .nodeset only starts the solution, and each R1 joint still settles where
+    square and mid divide R1.
+    """
+    mid = filter_node(settings)
+    inside = mid.removesuffix("mid")
+    lines = [f".ic v({prefix}.{node})={level:.6f}" for node in (mid, "filtered")]
+    lines += [f".nodeset v({prefix}.{node})={level:.6f}"
+              for node in ["square"] + [inside + joint for joint in FILTER_JOINTS]]
+    return "\n".join(lines)
 
 
-# Retries of a run that stops on a time step too small, in order: a tighter relative tolerance,
-# then that with a 1 TOhm shunt from every node, which moves the 2 MOhm filter output by 2 ppm
-RETRIES = ["reltol=1e-4", "reltol=1e-4 rshunt=1e12"]
+# Retry of a run that stops on a time step too small: a tighter relative tolerance
+RETRIES = ["reltol=1e-4"]
 
 
 def run_one(folder, text, config, timeout_s, expect=("waves.txt",)):

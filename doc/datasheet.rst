@@ -266,21 +266,23 @@ NOISE_V from a fixed seed, and it reaches dout DELAY_NS after the latch edge.
        from the filter's cap_cmim sizes.
    * - EDGE_NS, BOW_V, SHIFT_V
      - the mean of the inverter output over exactly one 256-cycle period at
-       codes 0, 8, 16, 128, 240 and 255, with the filter preset at each code
+       codes 0, 8, 16, 128, 240 and 255, on the bias and the drawn reference
+       loaded by both sampling capacitors, with the filter preset at each code
        level, fitted by least squares to N(k) EDGE_NS 0.8 V / 640 ns +
        BOW_V 4 D (1 - D) + SHIFT_V. N(k) is the number of pwm pulses in a
        period (k below 16, 16 from 16 to 240, 256 - k above 240).
    * - BUFFER_V, BUFFER_GAIN
-     - vref minus the filter output at the quiet tick 13 in the same runs,
-       fitted as a line in the level
+     - vref minus the filter output at the quiet tick 13 in four points of
+       the whole chain at each of these codes, with pwm held low and the upper
+       bench rail at the code level, fitted as a line in the level
    * - KICK_SMP_V, KICK_LATCH_V
      - vref at the smp and latch edges minus vref at tick 13 in the same
-       runs, averaged over the points of each code
+       runs, averaged over the four points of each code
    * - OFFSET_V, DELAY_NS
      - the trip search at code 128 through the whole chain (bias, level
        shifters, reference and extracted core) to 0.0625 mV, taken against
-       the mean of vref at the smp and latch edges, and the worst decision
-       time of the 1 mV steps that follow a full-scale decision
+       the mean of vref at the smp and latch edges, and the decision time of
+       the +1 mV step that follows a full-scale low decision
    * - NOISE_V
      - the input-referred noise estimate of the ``noise`` bench
 

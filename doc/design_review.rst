@@ -12,6 +12,9 @@ D1 to D9. The review of the signed-off release found E1 to E9, and the review
 of the plan for drawing the remaining blocks and for the phase-stepped mode
 found P1 to P7. P3, P6 and P7 bear on the drawn blocks and stand at the end of
 the table. P1, P2, P4 and P5 belong to the phase-stepped mode, which is not
+built yet. The review of the drawn IP found G1 to G6. G1 to G3 (the planted
+faults and the time of CI) are repaired and stand last. G4 to G6 (the
+decision threshold) and the findings T1 to T5 of the threshold plan are not
 built yet.
 
 Status says whether the covering bench exists and runs in CI now ("run"), or
@@ -314,19 +317,13 @@ whether the part it needs is not built yet ("not built", listed in
        at code 128 again, so the comparator term cancelled and a model with
        no offset at all still passed (0.22, 0.16 and 0.26 LSB).
      - serious
-     - OFFSET_V and the delay still come from the code-128 search with its
-       decision pattern. The row now compares the model's trip with two
-       further transistor searches at codes 64 and 192, which neither that
-       search nor the level fit uses, and its figure is the worse of the two.
-       The planted fault ``model_offset_term`` drops the comparator's offset
-       term from the model.
-     - ``model`` bench (``trip_error_64_lsb``, ``trip_error_192_lsb``: 0.062,
-       0.102 and 0.072 LSB at tt, ss_cold and ff_hot); the fault
-       ``model_offset_term``, which reads 0.302 LSB at tt and so fails the
-       row there. At ss_cold and ff_hot it reads 0.262 and 0.214 LSB, because
-       the offset that it drops (0.53 to 0.86 mV) is smaller than the row's
-       0.94 mV, so the row can catch it only where the model's own error adds
-       to it.
+     - OFFSET_V and the delay still come from the code-128 search with the
+       rising half of its decision pattern. The row now compares the model's
+       trip with two further transistor searches at codes 64 and 192, which
+       neither that search nor the level fit uses, and its figure is the
+       worse of the two. A planted model fault must fail it (G1).
+     - ``model`` bench (``trip_error_64_lsb``, ``trip_error_192_lsb``); the
+       planted fault ``model_offset_sign``
      - run
    * - E2
      - The decision bench set its 1 mV points from vref held at tick 13 of
@@ -454,4 +451,39 @@ whether the part it needs is not built yet ("not built", listed in
        the kit's rhigh PCell draws it, besides adding EXTBlock over every
        resistor body.
      - LVS of ``signoff/reference.toml``
+     - run
+   * - G1
+     - The planted model fault dropped the comparator's offset term, 0.53 to
+       0.86 mV against the row's 0.94 mV, so it was caught at tt alone, by
+       0.0024 LSB, and any small change to the model's other terms would
+       leave it uncaught.
+     - serious
+     - The planted fault ``model_offset_sign`` applies the offset with the
+       wrong sign, which moves the model's trip by twice the offset, 0.34 to
+       0.55 LSB, at every corner.
+     - faults check of ``signoff/skimpass.toml`` (``model_trip``)
+     - run
+   * - G2
+     - The planted long R1 converged at ss_cold only on a third try, with a
+       1 TOhm shunt on every node, and the clean reference also logged
+       singular matrices at the joints between rhigh segments.
+     - minor
+     - Each joint between rhigh segments carries a label in the reference
+       layout, and the filter preset gives square and every joint a
+       ``.nodeset`` at the code level, so the long R1 converges on its first
+       try at every corner. The shunt retry is removed.
+     - faults check of ``signoff/skimpass.toml`` (``inl``)
+     - run
+   * - G3
+     - CI took 58 to 99 minutes on 8 cores, against the 30 minutes aimed at.
+       The offset searches took 98 CPU minutes, the two model faults 75, the
+       model bench 32 and the decision pattern ran twice.
+     - serious
+     - Every sign-off runs side by side, the whole circuit's as soon as the
+       flow is done. Each trip search takes six decisions after its lead
+       point in place of seven, the offset search holds pwm at the level,
+       the decision runs take a 0.5 ns step, the proof's ramps cover 2.25 to
+       9.75 ns, and the model bench takes the static level error from the
+       reference alone and the kicks from four points of the whole circuit.
+     - the time of each configuration, printed by ``make test``
      - run

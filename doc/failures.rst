@@ -340,3 +340,39 @@ noise bench of that time.
        every node (``rshunt``), which moves the 2 MOhm filter output by
        2 ppm. The operating point then converges.
 
+   * - nonoverlap bench
+     - With a 20 ps time step in place of 5 ps, to shorten the run, ngspice
+       stopped at tt on a time step too small at vmid.
+     - The bench keeps its 5 ps step.
+   * - trip search
+     - Without its lead point the first decision at tt came 0.06 mV below
+       the trip of the later ones, because no point before it had kicked
+       vref, and the search read 1.570 mV against 1.629 mV.
+     - Every search keeps one lead point.
+   * - proof
+     - A 0.5 ns time step in place of 0.2 ns, to shorten the runs, raised the
+       time reversals of the co-simulation at tt from 1 to 10 a run to 27 to
+       52, and saved no CPU time.
+     - The whole-circuit runs keep their 0.2 ns step.
+   * - step bench
+     - To shorten the 62 us record, the settled output was predicted as the
+       output before the step moved by the change of the inverter's mean from
+       two 1 us runs at codes 128 and 129, and the record was cut to 40 us.
+       At ss_cold the output still lay 0.26 LSB below that prediction at
+       40 us and was moving towards it, so the record had not settled by the
+       bench's own rule. The cause of the difference was not found.
+     - The bench keeps its 62 us record and takes the settled output from
+       its last four periods.
+   * - planted long R1, retries
+     - The whole-circuit level and trip runs of the planted long R1 at
+       ss_cold still stalled twice before the shunt retry converged. The
+       code-128 trip run took 339 s of CPU in three tries, against 174 s in
+       one try at tt. The joints between the rhigh segments of R1 and R2 had
+       no starting value and no name in the extraction. The operating point
+       met singular matrices at them and rhigh vmax warnings next to square,
+       on the clean reference as well.
+     - Each joint carries a label in the reference layout (``xfilt_r1a`` to
+       ``xfilt_r2o``), and the filter preset gives square and every joint a
+       ``.nodeset`` at the code level. The long R1 converges on the first try
+       at tt, ss_cold and ff_hot, the clean levels move by at most 1 uV,
+       and the shunt retry is removed.

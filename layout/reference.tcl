@@ -91,6 +91,14 @@ proc jumper {left right label} {
     }
 }
 
+# Name an inner net with a metal1 label that is no port
+proc joint_label {name x y} {
+    set x1 [snap [expr {$x - 0.05}]]
+    set y1 [snap [expr {$y - 0.05}]]
+    box ${x1}um ${y1}um [snap [expr {$x1 + 0.1}]]um [snap [expr {$y1 + 0.1}]]um
+    label $name FreeSans 0.2 0 0 0 c metal1
+}
+
 # Pwm driver and inverter: nmos row below, pmos row above, each in its own well
 proc draw_driver {} {
     # source rails of the inverter, wide, below and above the rows
@@ -195,6 +203,22 @@ proc draw_filter_resistors {} {
     # series joints: odd pairs on top, even pairs below, R1 and R2 meet below
     for {set k 1} {$k < $last - 1} {incr k 2} {jumper SEG$k SEG[expr {$k + 1}] R1}
     for {set k 2} {$k < $last - 1} {incr k 2} {jumper SEG$k SEG[expr {$k + 1}] R2}
+
+    # Label each joint with its schematic net (r1a to r1c, r2a to r2o), so that the benches can
+    # preset it. LVS merges the series segments, so an unlabelled joint gets only a made-up name.
+    set letters abcdefghijklmno
+    for {set k 1} {$k < $last - 1} {incr k} {
+        if {$k == $::r1_segments} continue
+        if {$k < $::r1_segments} {
+            set net r1[string index $letters [expr {$k - 1}]]
+        } else {
+            set net r2[string index $letters [expr {$k - $::r1_segments - 1}]]
+        }
+        set end [expr {$k % 2 ? "R1" : "R2"}]
+        lassign $::pin(SEG$k,$end) x1 y
+        lassign $::pin(SEG[expr {$k + 1}],$end) x2
+        joint_label xfilt_$net [expr {($x1 + $x2) / 2.0}] $y
+    }
 
     # dummies: both ends on vss, the top one over the body on metal2
     foreach k [list 0 $last] {

@@ -7,7 +7,7 @@ import pytest
 
 from benches import corebench, overdrive, whole
 from benches.noise import figures
-from tools import spicenet
+from tools import spicenet, tripsearch
 
 CASES = Path(__file__).resolve().parent / "cases"
 FLAT = (CASES / "core_flat.spice").read_text()
@@ -37,8 +37,8 @@ def test_search_reads_each_decision_before_the_next_track():
         assert corebench.latch_edge_ns(point - 1) + 2.5 < moment < corebench.point_ns(point, 1)
     # one flip-flop pair and one term per capture, with the step of that capture
     assert len(re.findall(r"^asearch_q\d+ dout_d", text, re.MULTILINE)) == 6
-    assert "0.002*(v(search_a1) - 2*v(search_q1))" in text
-    assert "0.0000625*(v(search_a6)" in text.replace("6.25e-05", "0.0000625")
+    assert "0.001*(v(search_a1) - 2*v(search_q1))" in text
+    assert "0.00003125*(v(search_a6)" in text.replace("3.125e-05", "0.00003125")
     assert "search_a7" not in text
 
 
@@ -63,11 +63,11 @@ LEVEL, PROBE, AIMED = corebench.LEVEL, corebench.PROBE, corebench.AIMED
 def test_pattern_follows_the_search():
     print("corebench: a probe and its aimed repeat follow the search at an absolute level")
     after = [(LEVEL, 1.0), (PROBE, -0.001), (LEVEL, 1.0), (AIMED, -0.001)]
-    text = corebench.search_lines(corebench.SEARCH_STEPS, 7, 12, 1.2, after)
+    text = corebench.search_lines(corebench.SEARCH_STEPS, 6, 11, 1.2, after)
     weight = pwl(text, "vsearch_weight")
     pattern = pwl(text, "vsearch_pattern")
     aim = pwl(text, "vsearch_aim3")
-    first = corebench.LEAD_POINTS + 7
+    first = corebench.LEAD_POINTS + 6
     middle = [corebench.point_ns(first + index, corebench.QUIET_TICK) for index in range(4)]
     assert [value_at(weight, moment) for moment in middle] == pytest.approx([0.0, 1.0, 0.0, 1.0])
     assert [value_at(pattern, moment) for moment in middle] == pytest.approx([1.0, -0.001, 1.0, -0.001])
@@ -90,14 +90,14 @@ def test_pattern_follows_the_search():
 
 def test_bad_patterns_fail():
     with pytest.raises(ValueError):
-        corebench.search_lines(corebench.SEARCH_STEPS, 8, 10, 1.2)
+        corebench.search_lines(corebench.SEARCH_STEPS, 7, 10, 1.2)
     with pytest.raises(ValueError, match="no probe"):
-        corebench.search_lines(corebench.SEARCH_STEPS, 7, 10, 1.2, [(LEVEL, 1.0), (AIMED, -0.001)])
+        corebench.search_lines(corebench.SEARCH_STEPS, 6, 9, 1.2, [(LEVEL, 1.0), (AIMED, -0.001)])
     with pytest.raises(ValueError, match="no probe"):
-        corebench.search_lines(corebench.SEARCH_STEPS, 7, 12, 1.2,
+        corebench.search_lines(corebench.SEARCH_STEPS, 6, 11, 1.2,
                                [(LEVEL, 1.0), (PROBE, 0.001), (LEVEL, 1.0), (AIMED, -0.001)])
     with pytest.raises(ValueError, match="unknown"):
-        corebench.search_lines(corebench.SEARCH_STEPS, 7, 9, 1.2, [(True, 0.001)])
+        corebench.search_lines(corebench.SEARCH_STEPS, 6, 8, 1.2, [(True, 0.001)])
 
 
 def synthetic_run(trip, vref, points, vdd=1.2, kick=0.0, slow=()):
@@ -131,7 +131,7 @@ def synthetic_run(trip, vref, points, vdd=1.2, kick=0.0, slow=()):
     return times, latch, dout, vref_wave, vin_wave, decisions
 
 
-@pytest.mark.parametrize("trip", [0.00113, -0.0007])
+@pytest.mark.parametrize("trip", [0.00213, -0.0002])
 def test_search_measures_the_trip_against_quiet_vref(trip):
     print(f"corebench: trip {trip * 1e3:+.2f} mV recovered past a 2 mV kick after the quiet tick")
     points = corebench.LEAD_POINTS + len(corebench.SEARCH_STEPS)
@@ -251,22 +251,51 @@ def test_core_source_tells_schematic_from_extraction(tmp_path):
         corebench.core_source({"SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
 
 
-def test_filter_node_follows_the_netlist(tmp_path):
-    print("whole: the filter node is xfilt.mid in the schematic and xfilt_mid in the extraction")
+def rhigh_chain(nets):
+    return "".join(f"XR{index} {first} {second} vss rhigh w=0.5u l=30u\n"
+                   for index, (first, second) in enumerate(zip(nets, nets[1:])))
+
+
+def test_filter_joints_are_the_schematic_nets():
+    text = (Path(__file__).resolve().parent.parent / "cells" / "reffilt.sch").read_text()
+    assert set(re.findall(r"lab=(r[12][a-z])\}", text)) == set(whole.FILTER_JOINTS)
+    assert len(whole.FILTER_JOINTS) == 18
+
+
+def test_filter_nodes_follow_the_netlist(tmp_path):
+    print("whole: filter nodes are xfilt.mid and xfilt.r1a in the schematic, xfilt_mid and xfilt_r1a in the extraction")
+    joints = whole.FILTER_JOINTS
     schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt reference pwm vref vss\nxfilt square filtered vss reffilt\n.ends\n")
+    schematic.write_text(".subckt reference pwm vref vss\nxfilt square filtered vss reffilt\n.ends\n"
+                         ".subckt reffilt in out vss\n" + rhigh_chain(["in", *joints[:3], "mid", *joints[3:], "out"])
+                         + ".ends\n")
     flat = tmp_path / "flat.spice"
-    flat.write_text(".subckt reference pwm vref vss\nXR1 square xfilt_mid vss rhigh w=0.5u l=30u\n.ends\n")
+    inner = [f"xfilt_{joint}" for joint in joints]
+    flat.write_text(".subckt reference pwm vref vss\n"
+                    + rhigh_chain(["square", *inner[:3], "xfilt_mid", *inner[3:], "filtered"]) + ".ends\n")
     assert whole.filter_node({"SIGNOFF_NETLIST": str(schematic)}) == "xfilt.mid"
     assert whole.filter_node({"SIGNOFF_NETLIST": str(flat)}) == "xfilt_mid"
-    lines = whole.preset_lines(0.6, {"SIGNOFF_NETLIST": str(flat)})
-    assert lines == ".ic v(xdut.xref.xfilt_mid)=0.600000\n.ic v(xdut.xref.filtered)=0.600000"
+
+    # ic on mid and filtered, a nodeset on square and every joint
+    lines = whole.preset_lines(0.6, {"SIGNOFF_NETLIST": str(flat)}).splitlines()
+    assert lines[:3] == [".ic v(xdut.xref.xfilt_mid)=0.600000", ".ic v(xdut.xref.filtered)=0.600000",
+                         ".nodeset v(xdut.xref.square)=0.600000"]
+    assert lines[3:] == [f".nodeset v(xdut.xref.xfilt_{joint})=0.600000" for joint in joints]
+    lines = whole.preset_lines(0.25, {"SIGNOFF_NETLIST": str(schematic)}, "xref").splitlines()
+    assert lines[0] == ".ic v(xref.xfilt.mid)=0.250000"
+    assert lines[-1] == ".nodeset v(xref.xfilt.r2o)=0.250000"
+
+    # refuse an extraction without the joint labels, and a netlist without the reference
+    flat.write_text(".subckt reference pwm vref vss\n" + rhigh_chain(["square", "net_1", "xfilt_mid", "filtered"])
+                    + ".ends\n")
+    with pytest.raises(whole.SimulationError, match="no net xfilt_r1a, xfilt_r1b"):
+        whole.preset_lines(0.6, {"SIGNOFF_NETLIST": str(flat)})
     with pytest.raises(whole.SimulationError, match="no subcircuit reference"):
         whole.filter_node({"SIGNOFF_NETLIST": str(write_netlist(tmp_path / "core.spice", ["core"])["SIGNOFF_NETLIST"])})
 
 
-def test_a_stalled_run_is_retried_with_each_option_in_turn(monkeypatch, tmp_path):
-    print("whole: a run that stalls twice is run a third time with a node shunt")
+def test_a_stalled_run_is_retried_once_at_a_tighter_tolerance(monkeypatch, tmp_path):
+    print("whole: a run that stalls is run once more at reltol=1e-4")
     decks = []
 
     def stalls(times):
@@ -278,12 +307,36 @@ def test_a_stalled_run_is_retried_with_each_option_in_turn(monkeypatch, tmp_path
         return run
 
     text = "* deck\n.option method=gear\n.end\n"
-    monkeypatch.setattr(whole, "run_once", stalls(2))
+    monkeypatch.setattr(whole, "run_once", stalls(1))
     assert whole.run_one(tmp_path, text, None, 10) == (tmp_path, 1.0)
     assert [line for deck in decks for line in deck.splitlines() if line.startswith(".option")] == [
-        ".option method=gear", ".option method=gear reltol=1e-4", ".option method=gear reltol=1e-4 rshunt=1e12"]
+        ".option method=gear", ".option method=gear reltol=1e-4"]
     decks.clear()
-    monkeypatch.setattr(whole, "run_once", stalls(3))
-    with pytest.raises(whole.SimulationError, match="also with reltol=1e-4 rshunt=1e12"):
+    monkeypatch.setattr(whole, "run_once", stalls(2))
+    with pytest.raises(whole.SimulationError, match="also with reltol=1e-4"):
         whole.run_one(tmp_path, text, None, 10)
-    assert len(decks) == 3
+    assert len(decks) == 2
+
+
+@pytest.mark.parametrize("trip", [-0.00025, 0.00071, 0.0016, 0.00345])
+def test_offset_search_brackets_the_trip_within_a_sixteenth_of_a_millivolt(trip):
+    print(f"corebench: five offset decisions place a trip at {trip * 1e3:+.2f} mV")
+    steps = corebench.OFFSET_STEPS
+    level, differences, bits = 0.0, [], []
+    for step in steps:
+        difference = corebench.SEARCH_GUESS + level
+        bit = 1 if difference > trip else 0
+        differences.append(difference)
+        bits.append(bit)
+        level = tripsearch.next_level(level, step, bit)
+    tripsearch.check_path([value - corebench.SEARCH_GUESS for value in differences], bits, steps)
+    assert tripsearch.trip(differences, bits, 1e-9) == pytest.approx(trip, abs=0.0000625)
+
+
+def test_offset_search_fails_outside_its_range():
+    steps = corebench.OFFSET_STEPS
+    reach = sum(steps[:-1])
+    differences = [corebench.SEARCH_GUESS - sum(steps[:index]) for index in range(len(steps))]
+    assert differences[-1] == pytest.approx(corebench.SEARCH_GUESS - reach)
+    with pytest.raises(ValueError, match="below"):
+        tripsearch.trip(differences, [1] * len(steps), 1e-9)

@@ -4,25 +4,27 @@ import re
 
 import pytest
 
-from benches import corebench, model, whole
+from benches import corebench, model, reflevel, whole
 from tools import reffit
 
 SETTINGS = {"SIGNOFF_VDD": "1.2"}
 
 
-def test_level_run_covers_one_period_and_whole_points():
-    print("model: the level window is one period inside the run, and every point lies inside it")
-    start, stop = model.LEVEL_START_NS, model.LEVEL_START_NS + reffit.PERIOD_NS
-    assert stop < model.LEVEL_STOP_NS
-    # the window ends sit mid-cycle, away from the pwm edges
-    assert (start / reffit.CYCLE_NS) % 1 == pytest.approx(0.5)
+def test_level_run_covers_whole_points():
+    print("model: every point of the level run lies inside it")
     points = model.level_points()
-    assert points[0] == model.LEVEL_LEAD_POINTS and len(points) == 12
+    assert points[0] == model.LEVEL_LEAD_POINTS and len(points) == model.LEVEL_POINTS == 4
     quiet, smp, latch = model.edge_moments(points)
     assert latch[-1] * 1e9 < model.LEVEL_STOP_NS
     assert all(q < s < l for q, s, l in zip(quiet, smp, latch))
     assert (smp[0] - quiet[0]) * 1e9 == pytest.approx(2.5)
     assert (latch[0] - quiet[0]) * 1e9 == pytest.approx(15.0)
+
+
+def test_static_run_covers_one_period_between_pwm_edges():
+    start, stop = reflevel.START_NS, reflevel.START_NS + reffit.PERIOD_NS
+    assert stop < reflevel.STOP_NS
+    assert (start / reffit.CYCLE_NS) % 1 == pytest.approx(0.5)
 
 
 def test_edges_are_the_smp_fall_and_the_latch_rise():
@@ -38,8 +40,10 @@ def test_level_deck_saves_only_its_nodes(monkeypatch):
                         "\n".join([title, vin, reference, analysis]))
     text = model.level_deck(SETTINGS, 240)
     assert "vsig vin_src 0 dc 0.950000" in text
-    assert re.search(r"^save v\(xdut\.xref\.square\) v\(xdut\.xref\.filtered\) v\(vref\)$", text, re.MULTILINE)
+    assert re.search(r"^save v\(xdut\.xref\.filtered\) v\(vref\)$", text, re.MULTILINE)
     assert ".ic v(xdut.xref.filtered)=0.950000" in text
+    # pwm is held low with the upper rail at the level
+    assert "vpwm_src pwm_r 0 dc 0" in text and "vvrefh vrefh 0 0.950000" in text
 
 
 def test_step_deck_switches_pwm_once(monkeypatch, tmp_path):

@@ -26,7 +26,7 @@ def test_ramp_crosses_level_at_its_shift(rising):
     print(f"proof stimulus: {'rising' if rising else 'falling'} vernier ramp")
     points = pwl_points(proof.ramp_source(rising))
     level = 0.6
-    for point in (0, 7, 23):
+    for point in (0, 7, proof.RAMP_POINTS - 1):
         crossing = whole.smp_edge_ns(point) + proof.FIRST_SHIFT_NS + point * proof.SHIFT_STEP_NS
         assert value_at(points, crossing) == pytest.approx(level, abs=1e-6)
         later = value_at(points, crossing + 1.0) - level

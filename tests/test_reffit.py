@@ -105,6 +105,17 @@ def test_level_terms_known_answer():
     assert (terms.kick_smp, terms.kick_latch) == pytest.approx((0.00175, -0.00001), abs=1e-9)
 
 
+def test_edge_terms_keep_the_static_error_and_read_the_edges():
+    times, square, filtered, vref, quiet, smp, latch = level_record(128, 0.00025, -0.00023, 0.00001,
+                                                                    0.00175, 6)
+    terms = reffit.edge_terms(128, -0.0004, times, filtered, vref, quiet, smp, latch)
+    assert terms.static == -0.0004
+    assert terms.buffer == pytest.approx(-0.00023, abs=1e-9)
+    assert (terms.kick_smp, terms.kick_latch) == pytest.approx((0.00001, 0.00175), abs=1e-9)
+    with pytest.raises(ValueError, match="quiet tick"):
+        reffit.edge_terms(128, 0.0, times, filtered, vref, quiet, smp[:-1], latch)
+
+
 def test_level_terms_need_one_period_and_ordered_edges():
     times = [0.0, 2 * PERIOD]
     flat = [0.6, 0.6]

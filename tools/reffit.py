@@ -101,15 +101,29 @@ def level_terms(code, times, square, filtered, vref, window, quiet, smp, latch):
     window is (start, stop) of exactly one period, and quiet, smp and latch
     hold each point's quiet tick and its smp and latch edges, in seconds.
     """
+    return edge_terms(code, static_error(code, times, square, window), times, filtered, vref,
+                      quiet, smp, latch)
+
+
+def static_error(code, times, square, window):
+    """Return the inverter output's mean over one period (start, stop) less the code level."""
     start, stop = window
     if abs((stop - start) - PERIOD_NS * 1e-9) > 1e-12:
         raise ValueError(f"the window lasts {(stop - start) * 1e9:.4f} ns, not one period")
+    return window_mean(times, square, start, stop) - code_level(code)
+
+
+def edge_terms(code, static, times, filtered, vref, quiet, smp, latch):
+    """Return the LevelTerms of a code from its static error and a run of whole points.
+
+    quiet, smp and latch hold each point's quiet tick and its smp and latch
+    edges, in seconds.
+    """
     if not (len(quiet) == len(smp) == len(latch)) or not quiet:
         raise ValueError("every point needs its quiet tick, smp edge and latch edge")
     for moments in zip(quiet, smp, latch):
         if not moments[0] < moments[1] < moments[2]:
             raise ValueError("each point's quiet tick must come before its smp and latch edges")
-    static = window_mean(times, square, start, stop) - code_level(code)
 
     # read vref and the filter output at each point's instants
     at_quiet = sample(times, vref, quiet)

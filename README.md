@@ -271,10 +271,12 @@ Take the controller through the stock flow to its routed design in
 make flow
 ```
 
-Run what CI runs: the netlists, the layouts, the flow and the Python tests side
-by side, then the sign-offs of the core, the reference and the level shifter
-side by side (DRC, LVS, extraction and their rows), then the whole sign-off at
-every corner, with mismatch and the planted faults:
+Run what CI runs: the netlists, the layouts and the Python tests, then every
+sign-off side by side. The sign-offs of the core, the reference and the level
+shifter (DRC, LVS, extraction and their rows) start at once, beside the flow,
+and the whole sign-off at every corner, with mismatch and the planted faults,
+starts when the flow is done. Each log is printed whole when its sign-off
+ends, with its time:
 
 ```
 make test
