@@ -39,7 +39,7 @@ LATCH_TICK = corebench.PHASES["latch"][0]
 # nanosecond, with pwm held low and the upper rail at the level. A 0.2 ns step moved no term by
 # more than 0.01 mV at tt.
 LEVEL_LEAD_POINTS = 1
-LEVEL_POINTS = 4
+LEVEL_POINTS = 3
 LEVEL_STEP_NS = 0.5
 LEVEL_STOP_NS = corebench.point_ns(LEVEL_LEAD_POINTS + LEVEL_POINTS) + 1.0
 

@@ -12,7 +12,8 @@ from tools import decide, dutycycle, reffit  # noqa: E402
 
 CODES = (0, 8, 16, 128, 240, 255)
 LSB = reffit.SWING / 256
-STEP_NS = 0.2
+# a 0.2 ns step moved the level terms of the whole circuit by under 0.01 mV at tt
+STEP_NS = 0.5
 # one period from half a cycle after 200 ns, so that the window ends fall between pwm edges
 START_NS = 200.0 + 0.5 * reffit.CYCLE_NS
 STOP_NS = START_NS + reffit.PERIOD_NS + 1.0

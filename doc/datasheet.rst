@@ -272,12 +272,12 @@ NOISE_V from a fixed seed, and it reaches dout DELAY_NS after the latch edge.
        BOW_V 4 D (1 - D) + SHIFT_V. N(k) is the number of pwm pulses in a
        period (k below 16, 16 from 16 to 240, 256 - k above 240).
    * - BUFFER_V, BUFFER_GAIN
-     - vref minus the filter output at the quiet tick 13 in four points of
+     - vref minus the filter output at the quiet tick 13 in three points of
        the whole chain at each of these codes, with pwm held low and the upper
        bench rail at the code level, fitted as a line in the level
    * - KICK_SMP_V, KICK_LATCH_V
      - vref at the smp and latch edges minus vref at tick 13 in the same
-       runs, averaged over the four points of each code
+       runs, averaged over the three points of each code
    * - OFFSET_V, DELAY_NS
      - the trip search at code 128 through the whole chain (bias, level
        shifters, reference and extracted core) to 0.0625 mV, taken against

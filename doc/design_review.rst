@@ -484,6 +484,6 @@ whether the part it needs is not built yet ("not built", listed in
        point in place of seven, the offset search holds pwm at the level,
        the decision runs take a 0.5 ns step, the proof's ramps cover 2.25 to
        9.75 ns, and the model bench takes the static level error from the
-       reference alone and the kicks from four points of the whole circuit.
+       reference alone and the kicks from three points of the whole circuit.
      - the time of each configuration, printed by ``make test``
      - run

@@ -13,7 +13,7 @@ SETTINGS = {"SIGNOFF_VDD": "1.2"}
 def test_level_run_covers_whole_points():
     print("model: every point of the level run lies inside it")
     points = model.level_points()
-    assert points[0] == model.LEVEL_LEAD_POINTS and len(points) == model.LEVEL_POINTS == 4
+    assert points[0] == model.LEVEL_LEAD_POINTS and len(points) == model.LEVEL_POINTS == 3
     quiet, smp, latch = model.edge_moments(points)
     assert latch[-1] * 1e9 < model.LEVEL_STOP_NS
     assert all(q < s < l for q, s, l in zip(quiet, smp, latch))
