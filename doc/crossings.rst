@@ -77,7 +77,7 @@ mV, because at a fast crossing the ripple is a few microvolts and would
 otherwise be taken for a figure without its unit's prefix.
 
 The decision bench and the proof run three ngspice runs side by side, the
-level runs four and the reference level three. Every other bench is one
+level runs six and the reference level three. Every other bench is one
 ngspice run at a time.
 
 Benches and rows
@@ -153,7 +153,12 @@ Results
 
 Every row is met at every crossing, and no block needed a change. The figures
 below are from one run of ``make crossings`` on the drawn cells (commit
-2a1383d), where every cell is simulated from its extraction.
+2a1383d), where every cell is simulated from its extraction. The crossings
+were not run again after the benches were shortened for CI (commit e2d1dc2):
+since then the trip searches take one decision fewer, the decision runs a
+0.5 ns step, the proof's ramps 16 points from 2.25 to 9.75 ns, and the level
+runs take the static error from the reference and
+bias alone and the kicks from three points of the whole circuit.
 
 .. list-table::
    :header-rows: 1

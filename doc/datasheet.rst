@@ -362,10 +362,9 @@ registers on the 400 MHz clock, drew 1.474 mW by the same method.
 Results
 -------
 
-The figures below are from one clean-clone CI run on commit 6e10438, in which
-every row of the four configurations (``core``, ``reference``, ``lshv`` and
-``skimpass``) was met. A second clean-clone run on commit 2a1383d gave the same
-figures.
+The figures below are from one clean-clone CI run on commit e2d1dc2, in which
+all four configurations (``core``, ``reference``, ``lshv`` and ``skimpass``)
+ended in SIGNOFF PASS, the planted faults included.
 "Extracted" means the capacitance-only extraction of the drawn cells. Every
 analog cell is drawn, and only the routes between the cells keep estimated
 wire loads.
@@ -400,14 +399,14 @@ wire loads.
      - whole circuit, extracted cells
    * - Offset after storage, sigma of 30 seeds
      - 1.2 mV
-     - 0.250 mV
-     - 0.181 mV
-     - 0.405 mV
+     - 0.264 mV
+     - 0.187 mV
+     - 0.407 mV
      - extracted cells
    * - Offset after storage, mean of 30 seeds
      - none
      - +1.71 mV
-     - +1.37 mV
+     - +1.36 mV
      - +2.06 mV
      - extracted cells
    * - Offset without storage, sigma
@@ -424,7 +423,7 @@ wire loads.
      - extracted cells
    * - Decision at 1 mV effective overdrive after full scale
      - 2 ns
-     - 0.50 ns
+     - 0.49 ns
      - 0.74 ns
      - 0.38 ns
      - extracted cells
@@ -448,9 +447,9 @@ wire loads.
      - extracted level shifters
    * - Reference ripple at code 128
      - 0.8 mV p-p
-     - 0.016
-     - 0.030
-     - 0.038
+     - 0.013
+     - 0.019
+     - 0.028
      - extracted reference and bias
    * - One-code step to 1/4 LSB
      - 30 us
@@ -484,27 +483,27 @@ wire loads.
      - analog 0.662 mW with the extracted cells, controller 0.879 mW routed
    * - INL, end-point, 0.05 LSB a sample
      - 1 LSB
+     - 0.19
      - 0.18
-     - 0.28
-     - 0.25
+     - 0.34
      - model
    * - DNL
      - none
-     - 0.20
+     - 0.15
      - 0.15
      - 0.20
      - model
    * - Model trip against transistors, codes 64 and 192
      - 0.3 LSB
-     - 0.062
-     - 0.102
-     - 0.072
+     - 0.047
+     - 0.067
+     - 0.045
      - model, extracted cells
    * - SNDR, -1 dBFS sine (stretch)
      - 46 dB
+     - 48.3
+     - 48.6
      - 48.2
-     - 48.5
-     - 48.0
      - model
    * - Setup and hold slack, 5 % derate
      - 0 ns
@@ -532,57 +531,62 @@ instants, from the search at code 128.
      - ss_cold
      - ff_hot
    * - Transistor trip at code 64
-     - 401.664 mV
-     - 401.538 mV
-     - 401.620 mV
+     - 401.652 mV
+     - 401.529 mV
+     - 401.596 mV
    * - Model trip at code 64
-     - 401.469 mV
-     - 401.219 mV
-     - 401.844 mV
+     - 401.506 mV
+     - 401.319 mV
+     - 401.569 mV
    * - Transistor trip at code 192
-     - 801.411 mV
-     - 801.278 mV
-     - 801.389 mV
+     - 801.462 mV
+     - 801.268 mV
+     - 801.429 mV
    * - Model trip at code 192
-     - 801.344 mV
-     - 801.094 mV
-     - 801.469 mV
+     - 801.381 mV
+     - 801.131 mV
+     - 801.569 mV
    * - TAU1, TAU2
      - 4.27, 4.12 us
      - 6.79, 6.56 us
      - 2.31, 2.22 us
    * - EDGE (pulse-edge error)
-     - -8.4 ps
-     - +17.5 ps
-     - -8.5 ps
+     - -12.6 ps
+     - +2.9 ps
+     - -13.8 ps
    * - BOW
-     - -0.093 mV
-     - -0.045 mV
-     - -0.112 mV
+     - -0.096 mV
+     - -0.054 mV
+     - -0.124 mV
    * - BUFFER_V
-     - -0.250 mV
-     - -0.137 mV
-     - -0.479 mV
+     - -0.205 mV
+     - -0.029 mV
+     - -0.486 mV
    * - Kick at the latch edge, code 128
-     - 1.72 mV
-     - 1.50 mV
-     - 1.92 mV
+     - 1.73 mV
+     - 1.29 mV
+     - 1.93 mV
    * - OFFSET_V
-     - 0.748 mV
-     - 0.533 mV
-     - 0.858 mV
+     - 0.719 mV
+     - 0.562 mV
+     - 0.884 mV
    * - NOISE_V
      - 0.291 mV
      - 0.245 mV
      - 0.357 mV
    * - DELAY_NS
-     - 0.50 ns
-     - 0.73 ns
      - 0.38 ns
+     - 0.54 ns
+     - 0.29 ns
 
 EDGE was 14.5, 63.1 and -0.6 ps with the plain kit buffer that drove pwm
-before the pwm driver was added. A pulse-edge error of 17.5 ps at ss_cold
-puts 0.11 LSB on every code from 16 to 240.
+before the pwm driver was added, and a pulse-edge error of 14 ps puts 0.09 LSB
+on every code from 16 to 240. The kick at the latch edge is the mean of three
+points after the lead point. At ss_cold it reads 1.29 mV, against 1.50 mV as
+the mean of twelve points with the duty-cycle stream in the run on commit
+6e10438, while tt and ff_hot moved by under 0.01 mV. DELAY_NS is the decision
+time of the rising 1 mV step alone, so it lies under the ``decision`` row's
+figure, which takes the worst of both signs at three codes.
 
 Curves
 ------

@@ -35,14 +35,10 @@ cell), the bias cell and the level shifter, which is placed five times.
 ## Results
 
 Every figure below is from one clean-clone run of `.ci/run` with an empty HOME
-on commit 6e10438, which runs `signoff run` on `signoff/core.toml`,
-`signoff/reference.toml`, `signoff/lshv.toml` and `signoff/skimpass.toml`. A
-second clean-clone run on commit 2a1383d, with `PATH` limited to the system
-directories and the Python steps in `build/venv`, gave the same figures. In
-both, `core`, `reference` and `lshv` ended in `SIGNOFF PASS`, and every row of
-`skimpass` was met, but its faults check failed on the planted long R1 (see
-below), so `skimpass` ended in `SIGNOFF FAIL` there. `signoff/pending` holds no
-open item. Each cell is simulated from the capacitance-only extraction of its
+on commit e2d1dc2, which runs `signoff run` on `signoff/core.toml`,
+`signoff/reference.toml`, `signoff/lshv.toml` and `signoff/skimpass.toml`. All
+four ended in `SIGNOFF PASS`, the planted faults included, and
+`signoff/pending` holds no open item. Each cell is simulated from the capacitance-only extraction of its
 drawn layout in every row that uses it, and only the routes between the cells
 keep estimated wire loads (`spice/skimpass.spice`). The model rows come from
 the real-number model with its parameters from transistor runs at the same
@@ -54,28 +50,28 @@ and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs).
 |---|---|---|---|---|---|
 | Proof capture, stored bits unlike the ideal comparison (`function`, `function_tt`) | 0 | 0 | 0 | 0 | whole circuit, extracted cells, controller in d_cosim |
 | Effective aperture after the smp edge (project row `proof_aperture`) | 3 to 9 ns | 6.0 ns | 6.25 ns | 6.25 ns | same runs |
-| Phase and latch edges off the 400 MHz grid (project rows `proof_edges`, `power_edges`) | 0 | 0 (33 time reversals) | 0 (40) | 0 (10) | same runs and the power run (0, 5 reversals) |
-| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.250 mV | 0.181 mV | 0.405 mV | extracted cells |
+| Phase and latch edges off the 400 MHz grid (project rows `proof_edges`, `power_edges`) | 0 | 0 (23 time reversals) | 0 (37) | 0 (9) | same runs and the power run (0, 5 reversals) |
+| Offset after storage, sigma of 30 seeds (`offset`) | 1.2 mV | 0.264 mV | 0.187 mV | 0.407 mV | extracted cells |
 | Offset without storage, sigma of 30 seeds (`offset_before`, reported) | none | 3.06 mV | 3.03 mV | 3.10 mV | extracted cells |
 | Input-referred noise, estimate (`noise`) | 0.5 mV rms | 0.291 | 0.245 | 0.357 | extracted cells |
 | Noise, stretch (`noise_stretch`) | 0.35 mV rms | met | met | missed (0.357) | same runs |
-| Decision at 1 mV effective overdrive after full scale (`decision`, in `core` and `skimpass`) | 2 ns | 0.50 ns | 0.74 ns | 0.38 ns | extracted cells |
+| Decision at 1 mV effective overdrive after full scale (`decision`, in `core` and `skimpass`) | 2 ns | 0.49 ns | 0.74 ns | 0.38 ns | extracted cells |
 | Wrong or unresolved decisions (`decision_errors`) | 0 | 0 | 0 | 0 | extracted cells |
 | Storage-node coupling, worst pair difference (project row `storage_coupling`) | 0.2 fF | 0.039 | 0.039 | 0.039 | extracted core |
 | Switch gate while vdd is absent (`startup`, in `lshv` and `skimpass`) | 0.3 V | 0.136 V | 0.156 V | 0.113 V | extracted level shifter |
 | Non-overlap of ph1 and ph2 at the switch gates (project row `nonoverlap`) | 1 ns | 1.81 ns | 1.80 ns | 1.76 ns | five extracted level shifters |
-| Reference ripple at code 128 (`ripple`, in `reference`) | 0.8 mV p-p | 0.016 | 0.030 | 0.038 | extracted reference and bias |
-| Reference ripple at code 128 (`ripple`, in `skimpass`) | 0.8 mV p-p | 0.046 | 0.015 | 0.037 | same cells, kit buffer from its plain netlist |
+| Reference ripple at code 128 (`ripple`, in `reference`) | 0.8 mV p-p | 0.013 | 0.019 | 0.028 | extracted reference and bias |
+| Reference ripple at code 128 (`ripple`, in `skimpass`) | 0.8 mV p-p | 0.030 | 0.011 | 0.027 | same cells, kit buffer from its plain netlist |
 | One-code step settled to 1/4 LSB (`step`) | 30 us | 12.1 us | 19.6 us | 6.3 us | extracted reference and bias |
 | Buffer phase margin (`stability`, locked in `skimpass`, project row in `reference`) | 60 deg | 69.1 | 72.5 | 63.6 | extracted reference and bias |
 | Reference level error at codes 0, 8, 16, 128, 240, 255 (project row `level_error`) | 0.3 LSB | 0.19 | 0.06 | 0.24 | extracted reference and bias |
 | pwm driver, rising less falling delay (project row `pwm_delay_match`) | 10 ps | 1.2 ps | 0.5 ps | 1.9 ps | extracted reference |
 | Least switch overdrive (project row `switch_overdrive`) | 0.3 V | 1.48 V | 1.08 V | 1.89 V | extracted cells |
 | Power at tt (`power`) | 2.0 mW | 1.542 mW: analog 0.662 (vdd 0.209, vddh 0.453), controller 0.879 | | | whole circuit with extracted cells, and the routed controller with the activity of a capture |
-| INL of a slow-ramp capture, 0.05 LSB a sample (`inl`) | 1 LSB | 0.18 | 0.28 | 0.25 | model |
-| DNL of the same capture (printed) | none | 0.20 | 0.15 | 0.20 | model |
-| Model trip against transistor trip at codes 64 and 192 (`model_trip`) | 0.3 LSB | 0.062 | 0.102 | 0.072 | model against extracted cells |
-| SNDR of a -1 dBFS sine capture (`sndr`, stretch) | 46 dB | 48.2 | 48.5 | 48.0 | model |
+| INL of a slow-ramp capture, 0.05 LSB a sample (`inl`) | 1 LSB | 0.19 | 0.18 | 0.34 | model |
+| DNL of the same capture (printed) | none | 0.15 | 0.15 | 0.20 | model |
+| Model trip against transistor trip at codes 64 and 192 (`model_trip`) | 0.3 LSB | 0.047 | 0.067 | 0.045 | model against extracted cells |
+| SNDR of a -1 dBFS sine capture (`sndr`, stretch) | 46 dB | 48.3 | 48.6 | 48.2 | model |
 | Points moved in a capture repeated after a full capture (project row `model_repeat`) | 0 | 0 | 0 | 0 | model |
 | Logic bench failures (`logic_bench`) | 0 | 0 | | | RTL and model in Verilator |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | RTL in Icarus |
@@ -86,20 +82,14 @@ and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 125 C, bcs).
 | DRC errors, LVS (`core`, `reference`, `lshv`) | 0, match | 0, match | | | drawn cells |
 
 The planted faults are caught as follows. The refbuf Miller capacitor drawn
-2 um wide (schematic and layout) fails `stability`, the preamplifier dummy on
-the tail track fails the core's LVS, the comparator model without its offset
-term fails `model_trip`, and the memory's clock gate without its clear fails
-`logic_bench`. The model fault is caught at tt alone, where the trip error
-reads 0.302 LSB. At ss_cold and ff_hot it reads 0.262 and 0.214 LSB, because
-the comparator offset that it drops (0.53 to 0.86 mV) is smaller than the
-row's 0.94 mV. R1 of the filter drawn ten times too long (schematic and
-layout) reads an INL of 1.03 LSB at tt and 0.38 LSB at ff_hot, but in the
-6e10438 run its model bench stopped at ss_cold on a time step too small, and
-in the 2a1383d run, with the retries that fix that, it ran past the bench's
-15-minute limit, so signoff did not count it either time. The limit is now
-30 minutes. With it, a run of the faults check alone on this configuration took
-the fault's model bench through every corner, and its INL read 1.03, 1.83 and
-0.38 LSB at tt, ss_cold and ff_hot, so it fails `inl`.
+2 um wide (schematic and layout) fails `stability` (-4.8, -4.7 and -5.2 deg at
+tt, ss_cold and ff_hot), the preamplifier dummy on the tail track fails the
+core's LVS, and the memory's clock gate without its clear fails `logic_bench`
+(114 failures). The comparator model with its offset applied with the wrong
+sign fails `model_trip` at every corner (0.51, 0.43 and 0.52 LSB). R1 of the
+filter drawn ten times too long (schematic and layout) moves the model's
+filter poles, and its INL reads 0.98, 1.83 and 0.38 LSB, so it fails `inl` at
+ss_cold. Its runs converge on the first try at every corner.
 
 The sign-off tables label the plain decks of `signoff/skimpass.toml`
 (startup, ripple, step, stability) "on the schematic", because signoff takes
@@ -119,18 +109,19 @@ the sampled difference that reaches the first preamplifier, is 0.826, 0.829 and
 0.821.
 
 The core benches drive vref from the IP's own bias and reference. The trip
-found by the decision bench at codes 0, 128 and 255 is 1.84, 1.66 and 1.41 mV
-at tt against vref at the quiet tick (1.53 to 1.09 mV at ss_cold, 2.03 to
-1.72 mV at ff_hot). Each counted 1 mV point of that bench lies within 1.0 +-
-0.1 mV of the trip against vref at its own smp and latch edges, and the bench
-prints that effective overdrive for every decision.
+found by the decision bench at codes 0, 128 and 255 is 1.82, 1.63 and 1.44 mV
+at tt against vref at the quiet tick (1.50 to 1.07 mV at ss_cold, 2.07 to
+1.75 mV at ff_hot), and the mean trip of the 30 offset seeds is 1.71, 1.36 and
+2.06 mV. Each counted 1 mV point of the decision bench lies within 1.0 +-
+0.1 mV of the trip against vref at its own smp and latch edges (-1.011 to
++1.022 mV), and the bench prints that effective overdrive for every decision.
 
-The model's pulse-edge error EDGE is -8.4, +17.5 and -8.5 ps at tt, ss_cold and
-ff_hot with the pwm driver, against 14.5, 63.1 and -0.6 ps with the plain kit
-buffer that drove pwm before. The comparator offset OFFSET_V (0.75, 0.53 and
-0.86 mV) comes from the code-128 search, and `model_trip` compares at codes 64
-and 192, which no fit uses: there the transistors trip at 401.66 and 801.41 mV
-at tt and the model at 401.47 and 801.34 mV.
+The model's pulse-edge error EDGE is -12.6, +2.9 and -13.8 ps at tt, ss_cold and
+ff_hot, fitted to the inverter's mean on the reference and bias alone. The
+comparator offset OFFSET_V (0.72, 0.56 and 0.88 mV) comes from the code-128
+search, and `model_trip` compares at codes 64 and 192, which no fit uses:
+there the transistors trip at 401.65 and 801.46 mV at tt and the model at
+401.51 and 801.38 mV.
 
 ![Proof capture at tt](doc/proof_tt.png)
 
@@ -200,17 +191,36 @@ figure.
 
 ## CI time
 
-The 6e10438 run took 81 minutes (519 CPU minutes) on 8 cores, and the 2a1383d
-run 99 minutes (539 CPU minutes), with the crossings running beside it at the
-lowest priority. Both are far above the 35 minutes aimed at, and within the
-120 minutes that CI allows. The whole-circuit runs are the cost: the 90 offset
-searches take 104 s of CPU each, the 15 proof runs 200 to 294 s, the model
-bench about 20 CPU minutes a corner, and each model fault three more model
-benches. Two things make them slower than the 27 minutes of the release's CI.
-The drawn cells add devices and parasitics: the offset search of the release,
-run on this machine beside the current one, took 46.5 s of CPU against 81 s.
-This machine is also slower than the one that measured the release, where the
-same search took 21 to 34 s in CI.
+The e2d1dc2 run took 42 minutes on 8 cores. The three cell sign-offs took 4
+to 6 minutes beside the flow, and the whole circuit's took 33 minutes once the
+flow was done, 9 minutes after the start: 26 minutes for its rows and 7 for
+its planted faults. This is within the 45 minutes that CI may take and above
+the 30 minutes aimed at. The next commit, 29f4087, builds the flow under a lock
+beside the sign-offs, so that the whole circuit's sign-off starts with the
+others and only its flow and power benches wait for the flow. It was not run
+as a whole CI. Its pieces were run alone (the locked build, and the flow bench
+waiting on it in a clean clone), and it should save most of those 9 minutes.
+
+| Bench | Runs | CPU time of each, s | Elapsed of each, s |
+|---|---|---|---|
+| `offset` | 90 | 37 to 56 for the search, 2 to 15 without storage | 41 to 151 |
+| `proof` | 15 (5 a corner, side by side) | 154 to 187 | 403 to 444 a corner |
+| `decision` in `skimpass` and `core` | 6 (3 codes side by side) | 276 to 342 for the three codes | 182 to 245 |
+| `model` | 3, and 6 in the model faults | 352 to 423 for the block runs, 53 for the model's build, 25 to 30 for the captures | 246 to 275 |
+| `step` (deck) | 3 | | 452 to 499 |
+| `power` | 1 | | 278 |
+| `startup` (deck) in `skimpass` and `lshv` | 6 | | 82 to 130 |
+| `ripple` (deck) in `skimpass` and `reference` | 6 | | 46 to 107 |
+| `nonoverlap`, `pwmdrv`, `reflevel` | 3 each | | 77 to 126, 59 to 77, 18 to 25 |
+| `noise`, `overdrive`, `stability`, `logic`, `flow`, `ctrl_cases` | | | under 50 each |
+
+Against the 81 to 99 minutes of the runs before, the trip searches take six
+decisions after their lead point (five in the offset search), the offset
+search holds pwm at the level, the decision runs take a 0.5 ns step, the
+proof's ramps cover 2.25 to 9.75 ns in 16 points, and the model bench takes the
+static level error from the reference and bias alone and the buffer and kick
+terms from three points of the whole circuit. The planted long R1 converges on
+its first try, and the model fault no longer needs a lucky margin.
 
 ## Operating conditions
 
