@@ -220,7 +220,7 @@ search holds pwm at the level, the decision runs take a 0.5 ns step, the
 proof's ramps cover 2.25 to 9.75 ns in 16 points, and the model bench takes the
 static level error from the reference and bias alone and the buffer and kick
 terms from three points of the whole circuit. The planted long R1 converges on
-its first try, and the model fault no longer needs a lucky margin.
+its first try, and the model fault is caught with margin at every corner.
 
 ## Operating conditions
 
