@@ -21,9 +21,9 @@ PHASES = {
 START_NS = 5.0
 QUIET_TICK = 13
 
-# trip search: one lead point, then six decisions from 1 mV steps down to a 0.0625 mV bracket. It
-# starts 1.6 mV above vref, near the trips found at every corner and code, and reaches 1.94 mV
-# either side, more than four offset sigmas at every corner.
+# trip search: one settling point, then six decisions from 1 mV steps down to a 0.0625 mV
+# bracket. It starts 1.6 mV above vref, near the trips found at every corner and code, and
+# reaches 1.94 mV either side, more than four offset sigmas at every corner.
 LEAD_POINTS = 1
 SEARCH_STEPS = tripsearch.halving_steps(0.001, 6)
 SEARCH_GUESS = 0.0016

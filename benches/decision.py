@@ -12,7 +12,8 @@ OVERDRIVE = 0.001
 # the effective overdrive must lie within this share of its millivolt
 OVERDRIVE_TOLERANCE = 0.1
 LOW, HIGH = 0.2, 1.0
-# A 0.1 ns step gave the same decisions at tt, and delays within 3 ps, for 1.6 times the CPU time
+# A 0.1 ns step gave the same decisions at tt, and the counted steps' delays within 3 ps, for
+# 1.6 times the CPU time
 STEP_NS = 0.5
 
 LEVEL, PROBE, AIMED = corebench.LEVEL, corebench.PROBE, corebench.AIMED

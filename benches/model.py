@@ -35,7 +35,7 @@ SMP_TICK = corebench.PHASES["smp"][1]
 LATCH_TICK = corebench.PHASES["latch"][0]
 
 # Level runs: the static error comes from the reference and bias alone over one period, and the
-# buffer and kick terms from a few points of the whole circuit, which cost four times as much a
+# buffer and kick terms from a few points of the whole circuit, which cost several times as much a
 # nanosecond, with pwm held low and the upper rail at the level. A 0.2 ns step moved no term by
 # more than 0.01 mV at tt.
 LEVEL_LEAD_POINTS = 1

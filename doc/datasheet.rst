@@ -582,9 +582,9 @@ instants, from the search at code 128.
 EDGE was 14.5, 63.1 and -0.6 ps with the plain kit buffer that drove pwm
 before the pwm driver was added, and a pulse-edge error of 14 ps puts 0.09 LSB
 on every code from 16 to 240. The kick at the latch edge is the mean of three
-points after the lead point. At ss_cold it reads 1.29 mV, against 1.50 mV as
-the mean of twelve points with the duty-cycle stream in the run on commit
-6e10438, while tt and ff_hot moved by under 0.01 mV. DELAY_NS is the decision
+points after a first, settling point. At ss_cold it reads 1.29 mV, against
+1.50 mV as the mean of twelve points with the duty-cycle stream in the run on
+commit 6e10438, while tt and ff_hot moved by under 0.01 mV. DELAY_NS is the decision
 time of the rising 1 mV step alone, so it lies under the ``decision`` row's
 figure, which takes the worst of both signs at three codes.
 

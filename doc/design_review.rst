@@ -480,8 +480,9 @@ whether the part it needs is not built yet ("not built", listed in
        model bench 32 and the decision pattern ran twice.
      - serious
      - The flow and every sign-off run side by side, and the benches that
-       read the routed controller wait for the flow's lock. Each trip search takes six decisions after its lead
-       point in place of seven, the offset search holds pwm at the level,
+       read the routed controller wait for the flow's lock. Each trip search
+       takes six decisions after its settling point in place of seven (the
+       offset search five), the offset search holds pwm at the level,
        the decision runs take a 0.5 ns step, the proof's ramps cover 2.25 to
        9.75 ns, and the model bench takes the static level error from the
        reference alone and the kicks from three points of the whole circuit.

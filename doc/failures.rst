@@ -345,10 +345,10 @@ noise bench of that time.
        stopped at tt on a time step too small at vmid.
      - The bench keeps its 5 ps step.
    * - trip search
-     - Without its lead point the first decision at tt came 0.06 mV below
+     - Without its settling point the first decision at tt came 0.06 mV below
        the trip of the later ones, because no point before it had kicked
        vref, and the search read 1.570 mV against 1.629 mV.
-     - Every search keeps one lead point.
+     - Every search keeps one settling point.
    * - proof
      - A 0.5 ns time step in place of 0.2 ns, to shorten the runs, raised the
        time reversals of the co-simulation at tt from 1 to 10 a run to 27 to

@@ -215,7 +215,7 @@ waiting on it in a clean clone), and it should save most of those 9 minutes.
 | `noise`, `overdrive`, `stability`, `logic`, `flow`, `ctrl_cases` | | | under 50 each |
 
 Against the 81 to 99 minutes of the runs before, the trip searches take six
-decisions after their lead point (five in the offset search), the offset
+decisions after their settling point (five in the offset search), the offset
 search holds pwm at the level, the decision runs take a 0.5 ns step, the
 proof's ramps cover 2.25 to 9.75 ns in 16 points, and the model bench takes the
 static level error from the reference and bias alone and the buffer and kick
