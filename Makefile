@@ -78,22 +78,20 @@ proof: build
 pytest:
 	python3 -m pytest -q tests
 
-# Everything that CI runs: the builds and the tests, then the flow and every sign-off side by side.
-# The flow and power benches wait for the flow's lock, so they read the routed controller only
-# once it is up to date.
+# Everything that CI runs: the builds and the tests, then every sign-off side by side. The drawn
+# cells' sign-offs start at once, beside the flow, and the whole circuit's as soon as the flow is done.
 SIGNOFF_CONFIGS := core reference lshv skimpass
 SIGNOFF_CORES_core := 3
 SIGNOFF_CORES_reference := 3
 SIGNOFF_CORES_lshv := 2
 SIGNOFF_CORES_skimpass := 8
-.PHONY: $(SIGNOFF_CONFIGS:%=signoff-%) flow-locked
+.PHONY: $(SIGNOFF_CONFIGS:%=signoff-%)
 
 test:
 	$(MAKE) -j4 build layout pytest
-	$(MAKE) -k -j5 flow-locked $(SIGNOFF_CONFIGS:%=signoff-%)
+	$(MAKE) -k -j5 $(SIGNOFF_CONFIGS:%=signoff-%)
 
-flow-locked:
-	python3 tools/flowlock.py
+signoff-skimpass: $(FLOW_RESULT)
 
 # Sign off one configuration, its log printed whole when it ends
 $(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:

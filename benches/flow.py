@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import flowlock, stareport  # noqa: E402
+from tools import stareport  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "skimpass_ctrl" / "base"
@@ -46,7 +46,6 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_bench"))
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    print(f"flow: routed controller up to date after {flowlock.ensure_routed(ROOT):.0f} s", flush=True)
     for path in [RESULTS / "6_final.v", RESULTS / "6_final.spef", METRICS, SDC, TIMING_TCL] + \
             [kit / name for name in CORNERS.values()]:
         if not path.exists():

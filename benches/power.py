@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import whole  # noqa: E402
-from tools import ctrlpower, flowlock  # noqa: E402
+from tools import ctrlpower  # noqa: E402
 
 CODE = 128
 POINTS = 20
@@ -18,6 +18,15 @@ def main():
     run_dir = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
     vddh = float(settings["SIGNOFF_VDDH"])
+
+    # controller from its routed netlist, at 400 MHz and the typical corner whatever the analog corner
+    if settings["SIGNOFF_CORNER"] != "tt":
+        print(f"note: the controller's share is taken at the typical corner, not at {settings['SIGNOFF_CORNER']}")
+    groups = ctrlpower.measure(FLOW_WORK, run_dir / "controller")
+    controller_mw = groups["Total"]["total"] * 1e3
+    print(f"power: controller sequential {groups['Sequential']['total'] * 1e3:.4f} mW, "
+          f"clock {groups['Clock']['total'] * 1e3:.4f} mW, "
+          f"combinational {groups['Combinational']['total'] * 1e3:.4f} mW", flush=True)
 
     # average both rails over 16 whole conversion points of the pass
     begin = whole.point_start_ns(1)
@@ -46,18 +55,7 @@ def main():
     vddh_mw = -currents["iddh_a"] * vddh * 1e3
     if vdd_mw <= 0 or vddh_mw <= 0:
         raise whole.SimulationError(f"a supply delivers no power ({vdd_mw:.4f} mW, {vddh_mw:.4f} mW)")
-    print(f"power: level {level:.4f} V, {cpu:.1f} s of CPU", flush=True)
-
-    # controller from its routed netlist, at 400 MHz and the typical corner whatever the analog corner;
-    # the whole circuit runs first, while CI may still be routing the controller
-    if settings["SIGNOFF_CORNER"] != "tt":
-        print(f"note: the controller's share is taken at the typical corner, not at {settings['SIGNOFF_CORNER']}")
-    print(f"power: routed controller up to date after {flowlock.ensure_routed():.0f} s", flush=True)
-    groups = ctrlpower.measure(FLOW_WORK, run_dir / "controller")
-    controller_mw = groups["Total"]["total"] * 1e3
-    print(f"power: controller sequential {groups['Sequential']['total'] * 1e3:.4f} mW, "
-          f"clock {groups['Clock']['total'] * 1e3:.4f} mW, "
-          f"combinational {groups['Combinational']['total'] * 1e3:.4f} mW", flush=True)
+    print(f"power: level {level:.4f} V, {cpu:.1f} s of CPU")
     print(f"vdd_mw = {vdd_mw:.4f}")
     print(f"vddh_mw = {vddh_mw:.4f}")
     print(f"analog_mw = {vdd_mw + vddh_mw:.4f}")

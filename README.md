@@ -281,12 +281,12 @@ Take the controller through the stock flow to its routed design in
 make flow
 ```
 
-Run what CI runs: the netlists, the layouts and the Python tests, then the
-flow and every sign-off side by side: the core, the reference and the level
-shifter (DRC, LVS, extraction and their rows), and the whole circuit at every
-corner with mismatch and the planted faults. The flow and power benches wait
-until the flow is done. Each log is printed whole when its sign-off ends,
-with its time:
+Run what CI runs: the netlists, the layouts and the Python tests, then every
+sign-off side by side. The sign-offs of the core, the reference and the level
+shifter (DRC, LVS, extraction and their rows) start at once, beside the flow,
+and the whole sign-off at every corner, with mismatch and the planted faults,
+starts when the flow is done. Each log is printed whole when its sign-off
+ends, with its time:
 
 ```
 make test
