@@ -479,13 +479,13 @@ whether the part it needs is not built yet ("not built", listed in
        The offset searches took 98 CPU minutes, the two model faults 75, the
        model bench 32 and the decision pattern ran twice.
      - serious
-     - The flow and every sign-off run side by side, and the benches that
-       read the routed controller wait for the flow's lock. Each trip search
+     - The cell sign-offs run side by side with the flow, and the whole
+       circuit's starts as soon as the flow is done. Each trip search
        takes six decisions after its settling point in place of seven (the
        offset search five), the offset search holds pwm at the level,
        the decision runs take a 0.5 ns step, the proof's ramps cover 2.25 to
        9.75 ns, and the model bench takes the static level error from the
        reference alone and the kicks from three points of the whole circuit.
      - the time of each configuration, printed by ``make test`` (42 minutes
-       in all on commit e2d1dc2, before the flow ran beside the sign-offs)
+       in all on commit e2d1dc2)
      - run

@@ -376,3 +376,11 @@ noise bench of that time.
        ``.nodeset`` at the code level. The long R1 converges on the first try
        at tt, ss_cold and ff_hot, the clean levels move by at most 1 uV,
        and the shunt retry is removed.
+   * - CI schedule
+     - With the flow built under a lock beside every sign-off, so that the
+       whole circuit's sign-off started at once, the clean-clone run took
+       45.7 minutes against 42. The machine ran about 35 threads on 8 cores
+       at first, the flow took 18 minutes in place of 8, and the whole
+       circuit's rows took 34 minutes in place of 26.
+     - The whole circuit's sign-off starts when the flow is done, beside the
+       cell sign-offs, as on commit e2d1dc2.

@@ -195,11 +195,11 @@ The e2d1dc2 run took 42 minutes on 8 cores. The three cell sign-offs took 4
 to 6 minutes beside the flow, and the whole circuit's took 33 minutes once the
 flow was done, 9 minutes after the start: 26 minutes for its rows and 7 for
 its planted faults. This is within the 45 minutes that CI may take and above
-the 30 minutes aimed at. The next commit, 29f4087, builds the flow under a lock
-beside the sign-offs, so that the whole circuit's sign-off starts with the
-others and only its flow and power benches wait for the flow. It was not run
-as a whole CI. Its pieces were run alone (the locked build, and the flow bench
-waiting on it in a clean clone), and it should save most of those 9 minutes.
+the 30 minutes aimed at. A later schedule built the flow under a lock beside
+every sign-off, so that the whole circuit's started at once. Its clean-clone
+run on commit c1bcc97 took 45.7 minutes with the same figures, because the
+whole circuit's rows then took 34 minutes in place of 26 beside the cell
+sign-offs and the flow, so the schedule of e2d1dc2 is kept.
 
 | Bench | Runs | CPU time of each, s | Elapsed of each, s |
 |---|---|---|---|
