@@ -306,8 +306,8 @@ class Search:
         return self.vin[point] - self.vref[point]
 
     def effective(self, point):
-        """Return vin - vref with vref the mean at the smp and latch edges, the two instants
-        that the cross-coupled input averages."""
+        """Return vin - vref with vref the mean at the smp and latch edges, the edges nearest
+        the two instants that the cross-coupled input averages."""
         return self.vin[point] - 0.5 * (self.vref_smp[point] + self.vref_latch[point])
 
     def effective_trip(self, decisions):

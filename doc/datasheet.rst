@@ -89,13 +89,15 @@ bank.
      - a rising edge starts a capture while none runs. A start during a capture is ignored.
    * - points
      - 7
-     - points in one stimulus period, 1 to 64
+     - points in one captured period, 1 to 64. Running a capture says how a
+       stimulus period of 1 or 2 points is captured.
    * - start_code, stop_code
      - 8 each
      - first and last code of the capture, start_code at or above stop_code
    * - wait_periods
      - 8
-     - one-code wait in stimulus periods before every pass after the first
+     - one-code wait before every pass after the first, in captured periods
+       (points times 50 ns)
    * - dout
      - 1
      - decision from the analog top
@@ -174,7 +176,7 @@ the first point is the clock edge that takes the start.
    * - 13
      - rst3 falls. The second preamplifier's offset is held.
    * - 14
-     - smp falls. This is the sampling instant of the P side.
+     - smp falls. The P side holds vin just after, when the level-shifted gate falls.
    * - 15
      - ph1 falls
    * - 16
@@ -182,10 +184,13 @@ the first point is the clock edge that takes the start.
    * - 19
      - latch rises. The decision must resolve before tick 20 and is read at tick 3 of the next point.
 
-The decision belongs to the mean of vin at the smp edge and at the latch edge.
-The capture therefore has a fixed aperture delay of about 6 ns after the smp
-edge (the proof measures it) and a droop of cos(pi f 12.5 ns), which is
--0.01 dB at 1.25 MHz and -0.7 dB at 10 MHz.
+The decision belongs to the mean of vin at two instants, just after the smp
+edge and shortly before the latch edge, because the preamplifiers delay the N
+side on its way to the latch. The capture therefore has a fixed aperture delay
+of about 6 ns after the smp edge (the proof measures it) and a droop of
+cos(pi f D). D, the spacing of the two instants, is less than the 12.5 ns
+between the two edges, so the loss is at most 0.01 dB at 1.25 MHz and
+0.7 dB at 10 MHz.
 
 Because the bit taken at tick 3 of a point belongs to the point before, a pass
 ends one point after its last sample. The code and the pass state advance only
@@ -215,11 +220,15 @@ A start clears the 64-point memory of turned points.
 The one-code wait must cover the one-code settling of the reference, which the
 specification bounds at 30 us. Choose wait_periods so that wait_periods times
 the period (points times 50 ns) is at least 30 us. For 64 points this is 10
-periods. A wait of 0 is allowed where the filter has been preset to the start
-code, as the proof capture does.
+periods. wait_periods has 8 bits, so the rule can be met from 3 points up; the
+longest wait is 12.75 us at 1 point and 25.5 us at 2 points. Capture a stimulus
+whose period is 1 or 2 points with points set to a whole number of its periods,
+3 points or more: 3 for a period of 1 point and 4 for a period of 2. A wait
+of 0 is allowed where the filter has been preset to the start code, as the
+proof capture does.
 
 A capture of P = start_code - stop_code + 1 passes at W periods a wait lasts
-8 W + P + (P - 1) W + 1 stimulus periods. A full capture of 64 points at
+8 W + P + (P - 1) W + 1 captured periods. A full capture of 64 points at
 W = 10 lasts 2887 periods of 3.2 us, which is 9.24 ms.
 
 Real-number model
